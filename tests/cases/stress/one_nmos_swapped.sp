@@ -1,0 +1,3 @@
+* one nmos, drain and gate exchanged
+xm1 g d s b sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.end
