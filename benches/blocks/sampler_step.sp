@@ -1,0 +1,60 @@
+* sampler step response and stress
+
+.option method=gear reltol=1e-4 rshunt=1e12
+
+* supply and clock phases
+vsupply vdd 0 {vdd}
+vp1 p1src 0 pulse(0 {vdd} 12.7375n 125p 125p 12.375n 25n)
+vp1b p1bsrc 0 pulse({vdd} 0 12.7375n 125p 125p 12.375n 25n)
+vp1e p1esrc 0 pulse(0 {vdd} 12.7375n 125p 125p 12.175n 25n)
+vp2 p2src 0 pulse(0 {vdd} 0.4375n 125p 125p 11.975n 25n)
+vp2b p2bsrc 0 pulse({vdd} 0 0.4375n 125p 125p 11.975n 25n)
+rp1 p1src p1 100
+rp1b p1bsrc p1b 100
+rp1e p1esrc p1e 100
+rp2 p2src p2 100
+rp2b p2bsrc p2b 100
+
+* input edges, one 1 ns before track and one in mid-track
+vinp inpsrc 0 pwl(0 {vdd/2-0.25} 36.4n {vdd/2-0.25} 36.65n {vdd/2+0.25} 68.65n {vdd/2+0.25} 68.9n {vdd/2-0.25})
+vinn innsrc 0 pwl(0 {vdd/2+0.25} 36.4n {vdd/2+0.25} 36.65n {vdd/2-0.25} 68.65n {vdd/2-0.25} 68.9n {vdd/2+0.25})
+rinp inpsrc inp 50
+rinn innsrc inn 50
+
+.include spice/bootswitch.sp
+.include spice/sampler.sp
+xs vdd 0 inp inn xp xn sp sn p1 p1b sampler
+
+* stand-in bottom-plate switches
+vcmi cmisrc 0 0.35
+rcmi cmisrc cmi 5
+xbottomp sp p1e cmi 0 sg13_lv_nmos w=55u l=0.13u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u
+xbottomn sn p1e cmi 0 sg13_lv_nmos w=55u l=0.13u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u
+
+* stand-in held output and virtual ground in hold
+xvirtualp sp p2 cmi 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=20.36u pd=10.76u
+xvirtualn sn p2 cmi 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=20.36u pd=10.76u
+vheldp heldpsrc 0 {vdd/2-0.25}
+vheldn heldnsrc 0 {vdd/2+0.25}
+rheldp heldpsrc heldp 100
+rheldn heldnsrc heldn 100
+xloadp heldp 0 cap_cmim w=25.8u l=25.8u
+xloadn heldn 0 cap_cmim w=25.8u l=25.8u
+xflipnp xp p2 heldp 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=20.36u pd=10.76u
+xflippp xp p2b heldp vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=20.36u pd=10.76u
+xflipnn xn p2 heldn 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=20.36u pd=10.76u
+xflippn xn p2b heldn vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=20.36u pd=10.76u
+
+.control
+tran 5p 80n
+write sampler_step.raw
+let gate = v(xs.xswitchp.gate)
+meas tran gate_low find v(xs.xswitchp.gate) at=37n
+meas tran gate_high find v(xs.xswitchp.gate) at=45n
+let g10 = gate_low + 0.1*(gate_high - gate_low)
+let g90 = gate_low + 0.9*(gate_high - gate_low)
+meas tran t10 when v(xs.xswitchp.gate)=g10 rise=1 td=37n
+meas tran t90 when v(xs.xswitchp.gate)=g90 rise=1 td=37n
+let gate_rise_ns = (t90 - t10)*1e9
+print gate_rise_ns
+.endc

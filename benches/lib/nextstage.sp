@@ -1,0 +1,13 @@
+.subckt nextstage vdd vss clk outp outn
+xclock vdd vss clk q1 q1b q1e q1eb q2 q2b clkgen
+
+* sampling switches, closed in this stage's hold
+xnp outp q2 plate_p vss sg13_lv_nmos w=8u l=0.13u ng=4 as=0.92p ad=0.76p ps=10.3u pd=8.76u
+xpp outp q2b plate_p vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=1.6p ad=1.52p ps=20.4u pd=17.52u
+xnn outn q2 plate_n vss sg13_lv_nmos w=8u l=0.13u ng=4 as=0.92p ad=0.76p ps=10.3u pd=8.76u
+xpn outn q2b plate_n vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=1.6p ad=1.52p ps=20.4u pd=17.52u
+
+* 1 pF per side; the plate floats in track and keeps the previous sample
+xcp plate_p vss cap_cmim w=25.82u l=25.82u
+xcn plate_n vss cap_cmim w=25.82u l=25.82u
+.ends

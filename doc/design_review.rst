@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and every case below was
+worked by hand from the kit's model files with real loads. Each case names the failing condition, how
+much it matters, what was changed and which bench or row now covers it. Thresholds in R2 and R3 were
+first hand estimates and are now read from the gm/ID sweeps at each corner. The second group came from a
+later reading of the plan and is marked S1 to S4. Cases found while designing are marked D.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Step bench at ss_hot, 1.08 V. The switch closes with the plate at 0.29 V and the source at 0.79 V.
+       A gate boosted by 0.85 vdd before the plate follows puts about 1.18 V from gate to drain once
+       the switch resistance reaches 200 ohm.
+     - high
+     - Plate time constant at most 0.13 ns with wcs capacitors, gate rise over at least three of
+       them, one step edge in hold just before track and one in mid-track.
+     - stress_step, all corners
+   * - R2
+     - ss_cold, input at 0.79 V. A boosted NMOS with its bulk on the substrate sees 0.79 V plus a
+       threshold from gate to bulk at the instant its channel vanishes, about 1.3 V against 1.11 V.
+     - high
+     - Boosted-gate NMOS devices sit in isolated p-wells. The monitor tests the channel against the
+       threshold at the corner and source-bulk voltage.
+     - stress_fft and stress_step at ss_cold, monitor test of a channel-less device
+   * - R3
+     - ss_cold, input at 0.79 V, r = 0.85, threshold about 0.6 V. The protection device sees
+       Vin + Vth - (1 - r) vdd = 1.23 V from drain to source.
+     - high
+     - r between 0.8 and 0.85, with the protection device's bulk on its own source in an isolated
+       p-well, so its threshold carries no body effect.
+     - stress rows at ss_cold, worst device named by the monitor
+   * - R4
+     - Loop bench. In hold cmc reaches only capacitors and gates, so .op is singular and both phase
+       margins are read with the outputs near a rail.
+     - high
+     - The loop bench settles a hold by transient, ties sp, sn and cmc through 1 Gohm to their
+       settled values, checks the output common mode within 20 mV of vocm, and only then runs .ac.
+       Transient decks set .ic on cmc and the CMFB capacitors.
+     - pm_dm, pm_cm, all corners
+   * - R5
+     - Core bench. The sampler alone leaves sp and sn without a DC path and reads the plate stress low.
+     - medium
+     - The core bench is the step stimulus on the whole IP with the extracted sampler.
+     - core_stress, not built yet
+   * - R6
+     - Rampup at ss_hot. A sine sample taken up to 0.4 ns late fails a 1 % test near every zero
+       crossing.
+     - medium
+     - Constant 0.4 V differential input over the last 200 ns, each held sample within 4 mV.
+     - startup, all corners
+   * - R7
+     - ss_hot, outputs at 0.29 V and 0.79 V. Saturation voltage rises 1.6 to 1.9 times from -40 C to
+       125 C, so stacks sized at ss_cold enter triode when hot.
+     - medium
+     - At least 40 mV of stack margin at ss_hot as well as ss_cold.
+     - sfdr at ss_hot, Vds minus Vdsat print of the OTA output devices
+   * - R8
+     - Step bench at ff_hot and ss_hot. A final value read 50 ns into hold includes 0.2 to 0.4 mV of
+       droop.
+     - medium
+     - The final value is a line fitted from 50 ns to 150 ns of a stretched hold and taken back to
+       10 ns.
+     - settling, all corners
+   * - R9
+     - CI time. A 3 us ramp costs about 10 minutes a corner, and the model comparison ran at every
+       corner.
+     - medium
+     - 1 us ramp, model comparison at tt only, per-bench time table.
+     - CI wall time in the README
+   * - R10
+     - Offset at tt. The kit draws 2 nm of length mismatch per instance, so an input pair at 0.22 um
+       alone gives 1.54 mV sigma.
+     - medium
+     - Input pair, sinks and loads each built from at least eight instances in common-centroid
+       order, never with m.
+     - offset, 30 samples
+   * - R11
+     - SFDR split. -72 dBc and -68 dBc add in phase to -63.8 dBc.
+     - low
+     - Switch below -76 dBc, OTA below -70 dBc.
+     - sfdr, all corners
+   * - R12
+     - Stress target. An off device in a CMOS gate has Vds = vdd, so the margin can never exceed 30 mV.
+     - low
+     - Target 30 mV, boost_margin_mv printed for the boosted devices.
+     - stress rows, monitor output
+   * - S1
+     - 1.32 V, 125 C, in hold. A boosted device's p-well tied to the input or to the plate is forward
+       biased by up to 0.9 V when the input moves away from the held plate, and the parasitic NPN into
+       the n-well ring turns on. No row sees it.
+     - high
+     - Both p-wells sit on Cb's bottom plate, which is the input in track and vss in hold, and it is
+       pulled to vss only after the gate has fallen. The monitor prints junction_forward_mv, the
+       largest forward bias of any source or drain junction.
+     - junction_forward rows of the project's configuration, all corners
+   * - S2
+     - A permanent 1 pF load is cleared by the output reset every track, so the OTA slews only half
+       the charge that a real next stage asks for (0.375 pC instead of 0.625 pC).
+     - medium
+     - The benches load each output with a next stage whose 1 pF is switched in during hold only and
+       floats in track, so each hold starts from the previous sample.
+     - settling and sfdr, all corners
+   * - S3
+     - Rows with only an upper bound pass any negative figure, so a signed settling error, droop or
+       model difference escapes.
+     - medium
+     - settle_error_mv and droop_mv are magnitudes taken before the worst is picked.
+       sfdr_delta_db follows the same rule when the model is built.
+     - settling, droop
+   * - S4
+     - Rampup starts with cmc already charged, so a second stable state reached from discharged
+       capacitors would go unseen.
+     - medium
+     - Rampup starts from zero charge with uic and no .ic, and its post script fails a deck that
+       holds a non-zero .ic.
+     - startup, all corners

@@ -1,0 +1,177 @@
+"""Figures of the transient benches, read from the raw file that each deck writes in its run folder.
+
+Run as `python3 -m mestrack.post BENCH` from a bench's post line; it also runs the stress monitor.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+from mestrack import raw, spectrum, stress
+
+PERIOD_S = 25e-9
+HOLD_READ_S = 10e-9
+FFT_POINTS, FFT_CYCLES = 64, 13
+COMMON_MODE_WINDOW_V = 2e-3
+RAMP_CONSTANT_FROM_S = 1.2e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+class Run:
+    def __init__(self, folder, vdd):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.names, self.data = raw.read(self.folder / "waves.raw")
+        self.time = self.data[:, 0]
+
+    def node(self, name):
+        return raw.vector(self.names, self.data, name)
+
+    def at(self, name, times):
+        return numpy.interp(times, self.time, self.node(name))
+
+    def differential(self, positive, negative, times):
+        return self.at(positive, times) - self.at(negative, times)
+
+    def falling_edges(self, name="clk"):
+        """Times at which the clock pin falls through half the supply, interpolated."""
+        level = self.node(name) - self.vdd / 2
+        index = numpy.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
+        fraction = level[index] / (level[index] - level[index + 1])
+        return self.time[index] + fraction * (self.time[index + 1] - self.time[index])
+
+    def supply_power_w(self, start, stop, source="vdd"):
+        current = raw.vector(self.names, self.data, f"i({source})")
+        inside = (self.time >= start) & (self.time <= stop)
+        if inside.sum() < 10:
+            raise BenchError(f"power window {start:.3g} s to {stop:.3g} s holds too few points")
+        average = numpy.trapezoid(current[inside], self.time[inside]) / (self.time[inside][-1] - self.time[inside][0])
+        return -average * self.vdd
+
+
+def fft(run):
+    edges = run.falling_edges()
+    reads = edges + HOLD_READ_S
+    reads = reads[reads < run.time[-1]]
+    common = (run.at("outp", reads) + run.at("outn", reads)) / 2 - run.at("xdut.vocm", reads)
+    settled = numpy.nonzero(numpy.abs(common) < COMMON_MODE_WINDOW_V)[0]
+    if not settled.size:
+        raise BenchError(f"output common mode never came within {COMMON_MODE_WINDOW_V * 1e3:g} mV of vocm (last {common[-1] * 1e3:.2f} mV)")
+    first = int(settled[0])
+    if first + FFT_POINTS > reads.size:
+        raise BenchError(f"common mode settled at sample {first}, leaving {reads.size - first} of {FFT_POINTS} samples")
+    window = slice(first, first + FFT_POINTS)
+    held = run.differential("outp", "outn", reads[window])
+    sampled = run.differential("inp", "inn", edges[window])
+    figures = spectrum.analyse(held, FFT_CYCLES, sampled)
+    worst_common = numpy.max(numpy.abs(common[window]))
+    power = run.supply_power_w(edges[first] - PERIOD_S, edges[first + FFT_POINTS - 1])
+    print(f"fft: window opens at sample {first} ({edges[first] * 1e9:.1f} ns), common mode within {worst_common * 1e3:.2f} mV over it")
+    print(f"sfdr_dbc = {figures['sfdr_dbc']:.3f}")
+    print(f"sndr_db = {figures['sndr_db']:.3f}")
+    print(f"gain_db = {figures['gain_db']:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    numpy.savetxt(run.folder / "fft_samples.txt", numpy.column_stack([reads[window], sampled, held]),
+                  header="time_s input_v held_v")
+
+
+def _line_error(run, edge, label):
+    """Error at 10 ns of a hold against a line fitted from 50 ns to 150 ns of it and extrapolated back."""
+    inside = (run.time >= edge + 50e-9) & (run.time <= edge + 150e-9)
+    if inside.sum() < 20:
+        raise BenchError(f"{label}: hold from {edge * 1e9:.1f} ns is not stretched to 150 ns")
+    output = run.node("outp")[inside] - run.node("outn")[inside]
+    slope, offset = numpy.polyfit(run.time[inside] - edge, output, 1)
+    final = offset + slope * HOLD_READ_S
+    actual = float(run.differential("outp", "outn", edge + HOLD_READ_S))
+    print(f"step {label}: hold from {edge * 1e9:.2f} ns, output {actual * 1e3:+.3f} mV at 10 ns, line {final * 1e3:+.3f} mV, "
+          f"slope {slope * 1e-6:+.3f} mV/us")
+    return actual - final
+
+
+def step(run):
+    edges = run.falling_edges()
+    gaps = numpy.diff(edges)
+    stretched = edges[:-1][gaps > 150e-9]
+    if run.time[-1] - edges[-1] > 150e-9:
+        stretched = numpy.append(stretched, edges[-1])
+    if stretched.size != 2:
+        raise BenchError(f"step bench needs two stretched holds, found {stretched.size}")
+    errors = [_line_error(run, edge, label) for edge, label in zip(stretched, ("after hold edge", "after track edge"))]
+    print(f"settle_error_mv = {max(abs(error) for error in errors) * 1e3:.4f}")
+
+
+def droop(run):
+    edges = run.falling_edges()
+    gaps = numpy.diff(edges)
+    stopped = edges[:-1][gaps > 200e-9]
+    if stopped.size != 1:
+        raise BenchError(f"droop bench needs one stopped clock of more than 200 ns, found {stopped.size}")
+    start, stop = stopped[0] + HOLD_READ_S, stopped[0] + 210e-9
+    first, last = run.differential("outp", "outn", numpy.array([start, stop]))
+    print(f"droop: held {first * 1e3:+.3f} mV at 10 ns, {last * 1e3:+.3f} mV at 210 ns")
+    print(f"droop_mv = {abs(last - first) * 1e3:.4f}")
+
+
+def rampup(run, deck):
+    charged = [line for line in deck.read_text().splitlines()
+               if re.match(r"(?i)\s*\.ic\b", line) and any(float(value) != 0 for value in re.findall(r"=\s*([-+\d.e]+)", line))]
+    if charged:
+        raise BenchError(f"{deck.name} starts from charged nodes: {charged[0].strip()}")
+    edges = run.falling_edges()
+    start = RAMP_CONSTANT_FROM_S
+    reads = edges[(edges > start) & (edges + HOLD_READ_S < run.time[-1])] + HOLD_READ_S
+    if reads.size < 4:
+        raise BenchError(f"only {reads.size} held samples after {start * 1e9:.0f} ns")
+    held = run.differential("outp", "outn", reads)
+    common = (run.at("outp", reads) + run.at("outn", reads)) / 2 - run.vdd / 2
+    worst_sample = numpy.max(numpy.abs(held - 0.4))
+    worst_common = numpy.max(numpy.abs(common))
+    print(f"rampup: {reads.size} held samples, worst {worst_sample * 1e3:.2f} mV from 0.4 V, common mode within {worst_common * 1e3:.2f} mV of vdd/2")
+    print(f"started = {int(worst_sample < 4e-3 and worst_common < 20e-3)}")
+
+
+def offset(run):
+    edges = run.falling_edges()
+    reads = edges[edges + HOLD_READ_S < run.time[-1]][-4:] + HOLD_READ_S
+    held = run.differential("outp", "outn", reads)
+    print(f"offset: last held samples {', '.join(f'{value * 1e3:+.3f}' for value in held)} mV")
+    print(f"offset_mv = {held[-1] * 1e3:.4f}")
+
+
+BENCHES = {"fft": fft, "step": step, "droop": droop, "rampup": rampup, "offset": offset}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m mestrack.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print("post: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    deck = Path(folder) / "run.sp"
+    try:
+        run = Run(folder, float(vdd))
+        if argv[0] == "rampup":
+            rampup(run, deck)
+        else:
+            BENCHES[argv[0]](run)
+    except (raw.RawError, OSError) as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    except (BenchError, spectrum.SpectrumError) as error:
+        # the figure is left out, so the row reads as missed, and stress is still judged
+        print(f"post {argv[0]}: no figure, {error}")
+    return stress.main(["--netlist", str(deck), "--raw", str(Path(folder) / "waves.raw"), "--vdd", vdd])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
