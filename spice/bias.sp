@@ -14,12 +14,13 @@ xprefc vbp vbpc psrc vdd sg13_lv_pmos w=16u l=0.25u ng=2 as=5.44p ad=3.04p ps=33
 xpref psrc vbp vdd vdd sg13_lv_pmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; load density, 20 uA
 
 * reference divider
-xrtop vdd vocm vss rppd w=0.5u l=56u b=0  ; 30 kohm
-xrmid vocm vcmi vss rppd w=0.5u l=23u b=0  ; 12.5 kohm
-xrbot vcmi vss vss rppd w=0.5u l=33u b=0  ; 17.5 kohm
+xrtop vdd vocm vss rppd w=1u l=11.52u b=0  ; 3 kohm, 200 uA so the switch kicks recover within a period
+xrmid vocm vcmi vss rppd w=1u l=4.8u b=0  ; 1.25 kohm
+xrbot vcmi vss vss rppd w=1u l=6.72u b=0  ; 1.75 kohm
 
 * decoupling
-xccmi vcmi vss cap_cmim w=36.5u l=36.5u  ; 2 pF against the summing-node kick
-xcocm vocm vss cap_cmim w=25.8u l=25.8u  ; 1 pF
+xccmi vcmi vss cap_cmim w=73u l=73u  ; 8 pF against the bottom-plate switch kick
+xcocm vocm vss cap_cmim w=51.6u l=51.6u  ; 4 pF against the cmfb refresh kick
+xcvbn vbn vss cap_cmim w=25.8u l=25.8u  ; 1 pF against the cmfb refresh kick
 
 .ends bias

@@ -3,7 +3,7 @@
 .subckt bootswitch vdd vss vin vout p1 p1b
 
 * main switch
-xmain vout gate vin bottom sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; 30 ohm at tt, 45 ohm at ss_hot top of range
+xmain vout gate vin bottom sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; 22 ohm at tt, 34 ohm at ss_hot top of range
 xmainwell bottom vdd vss isolbox w=10u l=8u ; isolated p-well under xmain
 xgatewire gate vss cparasitic c=6f ; wire estimate, gate line along xmain
 

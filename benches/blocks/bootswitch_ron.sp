@@ -1,5 +1,6 @@
 * bootswitch on-resistance, boost ratio and clock power
 
+* rshunt lets the operating point converge at ss_cold, where the isolbox diode nodes float
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * supply and clock

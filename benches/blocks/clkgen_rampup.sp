@@ -11,11 +11,9 @@ bclock clock 0 v=v(vdd)*v(shape)*v(gate)
 rclock clock clk 100
 xgen vdd 0 clk p1 p1b p1e p1eb p2 p2b clkgen
 
-* holdsw and estimated loads
-rhalftop vdd half 10k
-rhalfbottom half 0 10k
-rcommontop vdd vcm {10k*(vdd-0.35)/0.35}
-rcommonbottom vcm 0 10k
+* holdsw and estimated bootswitch, cmfb and wire loads
+bhalf half 0 v=v(vdd)/2
+bcommon vcm 0 v=v(vdd)*0.35/{vdd}
 xload vdd 0 half half vcm vcm half half vcm p1 p1b p1e p1eb p2 p2b holdsw
 xwirep1 p1 0 cparasitic c=140f
 xwirep1b p1b 0 cparasitic c=140f
@@ -27,7 +25,7 @@ xwirep1eb p1eb 0 cparasitic c=20f
 .option method=gear reltol=1e-4
 
 .control
-tran 10p 1.5u
+tran 20p 1.5u
 let h = v(vdd)[length(v(vdd))-1]/2
 meas tran p2stop min v(p2) from=1.225u to=1.425u
 meas tran p1stop max v(p1) from=1.225u to=1.425u

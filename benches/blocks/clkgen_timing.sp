@@ -15,7 +15,7 @@ xgen vdd 0 clk p1 p1b p1e p1eb p2 p2b clkgen
 vcommon vcm 0 0.35
 xload vdd 0 half half vcm vcm half half vcm p1 p1b p1e p1eb p2 p2b holdsw
 
-* bootswitch and cmfb gates, wire
+* estimated bootswitch, cmfb and wire loads
 xloadp1 p1 0 cparasitic c=140f
 xloadp1b p1b 0 cparasitic c=140f
 xloadp2 p2 0 cparasitic c=40f

@@ -1,5 +1,6 @@
 * sampler sine response and stress
 
+* rshunt lets the operating point converge at ss_cold, where the isolbox diode nodes float
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * supply and clock phases
@@ -24,6 +25,7 @@ rinn innsrc inn 50
 xs vdd 0 inp inn xp xn sp sn p1 p1b sampler
 
 * stand-in bottom-plate switches and virtual ground in hold
+* a vcmi source without resistance stalls the timestep at ss_cold
 vcmi cmisrc 0 0.35
 rcmi cmisrc cmi 5
 xbottomp sp p1e cmi 0 sg13_lv_nmos w=55u l=0.13u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u

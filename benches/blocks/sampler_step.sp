@@ -1,5 +1,6 @@
 * sampler step response and stress
 
+* rshunt lets the operating point converge at ss_cold, where the isolbox diode nodes float
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * supply and clock phases
@@ -26,6 +27,7 @@ rinn innsrc inn 50
 xs vdd 0 inp inn xp xn sp sn p1 p1b sampler
 
 * stand-in bottom-plate switches
+* a vcmi source without resistance stalls the timestep at ss_cold
 vcmi cmisrc 0 0.35
 rcmi cmisrc cmi 5
 xbottomp sp p1e cmi 0 sg13_lv_nmos w=55u l=0.13u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u
@@ -34,6 +36,7 @@ xbottomn sn p1e cmi 0 sg13_lv_nmos w=55u l=0.13u ng=11 as=11.2p ad=11.2p ps=64.4
 * stand-in held output and virtual ground in hold
 xvirtualp sp p2 cmi 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=20.36u pd=10.76u
 xvirtualn sn p2 cmi 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=20.36u pd=10.76u
+* the held output stays at one extreme, so each track start closes across a full-scale step
 vheldp heldpsrc 0 {vdd/2-0.25}
 vheldn heldnsrc 0 {vdd/2+0.25}
 rheldp heldpsrc heldp 100
@@ -48,7 +51,6 @@ xflippn xn p2b heldn vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=20.3
 .control
 tran 5p 80n
 write sampler_step.raw
-let gate = v(xs.xswitchp.gate)
 meas tran gate_low find v(xs.xswitchp.gate) at=37n
 meas tran gate_high find v(xs.xswitchp.gate) at=45n
 let g10 = gate_low + 0.1*(gate_high - gate_low)
