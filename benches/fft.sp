@@ -25,6 +25,17 @@ xload vdd 0 clknext outp outn nextstage
 * 20 settling periods, then 64 samples and the last read
 .tran 50p {86*period}
 
+* output stack of the OTA, for the headroom print at the output extremes
+.save all
++ @n.xdut.xamp.xloadp1.nsg13_lv_pmos[vds] @n.xdut.xamp.xloadp1.nsg13_lv_pmos[vdss]
++ @n.xdut.xamp.xcasp1.nsg13_lv_pmos[vds] @n.xdut.xamp.xcasp1.nsg13_lv_pmos[vdss]
++ @n.xdut.xamp.xcanp1.nsg13_lv_nmos[vds] @n.xdut.xamp.xcanp1.nsg13_lv_nmos[vdss]
++ @n.xdut.xamp.xsinkp1.nsg13_lv_nmos[vds] @n.xdut.xamp.xsinkp1.nsg13_lv_nmos[vdss]
++ @n.xdut.xamp.xloadn1.nsg13_lv_pmos[vds] @n.xdut.xamp.xloadn1.nsg13_lv_pmos[vdss]
++ @n.xdut.xamp.xcasn1.nsg13_lv_pmos[vds] @n.xdut.xamp.xcasn1.nsg13_lv_pmos[vdss]
++ @n.xdut.xamp.xcann1.nsg13_lv_nmos[vds] @n.xdut.xamp.xcann1.nsg13_lv_nmos[vdss]
++ @n.xdut.xamp.xsinkn1.nsg13_lv_nmos[vds] @n.xdut.xamp.xsinkn1.nsg13_lv_nmos[vdss]
+
 .control
 run
 set filetype=binary

@@ -55,17 +55,44 @@ class Run:
         return -average * self.vdd
 
 
+OUTPUT_STACK = ("xloadp1", "xcasp1", "xcanp1", "xsinkp1", "xloadn1", "xcasn1", "xcann1", "xsinkn1")
+
+
+def fft_window(common):
+    """First sample from which the common mode stays within the window for a whole record."""
+    inside = numpy.abs(common) < COMMON_MODE_WINDOW_V
+    for first in range(common.size - FFT_POINTS + 1):
+        if inside[first:first + FFT_POINTS].all():
+            return first
+    worst = numpy.max(numpy.abs(common[-FFT_POINTS:])) if common.size >= FFT_POINTS else float("nan")
+    raise BenchError(f"output common mode never stays within {COMMON_MODE_WINDOW_V * 1e3:g} mV of vocm for "
+                     f"{FFT_POINTS} samples (last {FFT_POINTS}: up to {worst * 1e3:.2f} mV)")
+
+
+def headroom(run, reads):
+    """Vds less Vdsat of the OTA output stack at the highest and lowest held outp."""
+    output = run.at("outp", reads)
+    for label, index in (("high", int(numpy.argmax(output))), ("low", int(numpy.argmin(output)))):
+        parts = []
+        for device in OUTPUT_STACK:
+            kind = "pmos" if device.startswith(("xload", "xcas")) else "nmos"
+            base = f"@n.xdut.xamp.{device}.nsg13_lv_{kind}"
+            try:
+                vds = run.at(f"{base}[vds]", reads[index])
+                vdsat = run.at(f"{base}[vdss]", reads[index])
+            except raw.RawError:
+                parts.append(f"{device} not saved")
+                continue
+            parts.append(f"{device} {(abs(vds) - abs(vdsat)) * 1e3:+.0f}")
+        print(f"headroom at outp {label} ({output[index]:.3f} V), Vds less Vdsat in mV: {', '.join(parts)}")
+
+
 def fft(run):
     edges = run.falling_edges()
     reads = edges + HOLD_READ_S
     reads = reads[reads < run.time[-1]]
     common = (run.at("outp", reads) + run.at("outn", reads)) / 2 - run.at("xdut.vocm", reads)
-    settled = numpy.nonzero(numpy.abs(common) < COMMON_MODE_WINDOW_V)[0]
-    if not settled.size:
-        raise BenchError(f"output common mode never came within {COMMON_MODE_WINDOW_V * 1e3:g} mV of vocm (last {common[-1] * 1e3:.2f} mV)")
-    first = int(settled[0])
-    if first + FFT_POINTS > reads.size:
-        raise BenchError(f"common mode settled at sample {first}, leaving {reads.size - first} of {FFT_POINTS} samples")
+    first = fft_window(common)
     window = slice(first, first + FFT_POINTS)
     held = run.differential("outp", "outn", reads[window])
     sampled = run.differential("inp", "inn", edges[window])
@@ -73,6 +100,7 @@ def fft(run):
     worst_common = numpy.max(numpy.abs(common[window]))
     power = run.supply_power_w(edges[first] - PERIOD_S, edges[first + FFT_POINTS - 1])
     print(f"fft: window opens at sample {first} ({edges[first] * 1e9:.1f} ns), common mode within {worst_common * 1e3:.2f} mV over it")
+    headroom(run, reads[window])
     print(f"sfdr_dbc = {figures['sfdr_dbc']:.3f}")
     print(f"sndr_db = {figures['sndr_db']:.3f}")
     print(f"gain_db = {figures['gain_db']:.4f}")
@@ -119,11 +147,24 @@ def droop(run):
     print(f"droop_mv = {abs(last - first) * 1e3:.4f}")
 
 
+def charged_nodes(text):
+    """Every .ic assignment of a deck that is not a literal zero."""
+    charged = []
+    for line in text.splitlines():
+        if re.match(r"(?i)\s*\.ic\b", line):
+            for node, value in re.findall(r"(?i)(v\([^)]*\))\s*=\s*(\S+)", line):
+                try:
+                    zero = float(value) == 0
+                except ValueError:
+                    zero = False
+                if not zero:
+                    charged.append(f"{node}={value}")
+    return charged
+
+
 def rampup(run, deck):
-    charged = [line for line in deck.read_text().splitlines()
-               if re.match(r"(?i)\s*\.ic\b", line) and any(float(value) != 0 for value in re.findall(r"=\s*([-+\d.e]+)", line))]
-    if charged:
-        raise BenchError(f"{deck.name} starts from charged nodes: {charged[0].strip()}")
+    if charged := charged_nodes(deck.read_text()):
+        raise BenchError(f"{deck.name} starts from charged nodes: {', '.join(charged)}")
     edges = run.falling_edges()
     start = RAMP_CONSTANT_FROM_S
     reads = edges[(edges > start) & (edges + HOLD_READ_S < run.time[-1])] + HOLD_READ_S

@@ -1,0 +1,105 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from mestrack import post, raw
+
+ROOT = Path(__file__).parent.parent
+VDD = 1.2
+STEP_S = 0.1e-9
+
+
+def clock(time, falls, rises):
+    """Clock high, with ideal edges at the given fall and rise times."""
+    level = numpy.full(time.shape, VDD)
+    for fall, rise in zip(falls, rises):
+        level[(time >= fall) & (time < rise)] = 0.0
+    return level
+
+
+def write_run(folder, time, nodes):
+    names = ["time", *(f"v({name})" for name in nodes)]
+    raw.write(folder / "waves.raw", names, numpy.column_stack([time, *nodes.values()]))
+    return post.Run(folder, VDD)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found
+
+
+def test_falling_edges_are_interpolated(tmp_path):
+    time = numpy.arange(0, 100e-9, STEP_S)
+    level = VDD * (0.5 + 0.5 * numpy.cos(2 * numpy.pi * time / 25e-9))
+    run = write_run(tmp_path, time, {"clk": level})
+    assert run.falling_edges() == pytest.approx([6.25e-9, 31.25e-9, 56.25e-9, 81.25e-9], abs=2e-12)
+
+
+def hold_record(first_error, second_error):
+    """Two stretched holds whose outputs sit at a known error from their fitted lines at 10 ns."""
+    time = numpy.arange(0, 420e-9, STEP_S)
+    falls, rises = [12.5e-9, 200e-9], [185e-9, 1.0]
+    level = clock(time, falls, rises)
+    output = numpy.zeros_like(time)
+    for fall, final, error in zip(falls, (0.4, -0.4), (first_error, second_error)):
+        inside = time >= fall
+        line = final - 2e3 * (time - fall)
+        settling = numpy.where(time - fall < 30e-9, error, 0.0)
+        output[inside] = (line + settling)[inside]
+    return time, level, output
+
+
+@pytest.mark.parametrize("first, second", [(-3e-3, 0.1e-3), (0.1e-3, -3e-3)])
+def test_settling_error_is_the_larger_magnitude(tmp_path, capsys, first, second):
+    time, level, output = hold_record(first, second)
+    run = write_run(tmp_path, time, {"clk": level, "outp": output / 2 + 0.6, "outn": -output / 2 + 0.6})
+    post.step(run)
+    assert figures(capsys.readouterr().out)["settle_error_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_step_without_stretched_holds_fails(tmp_path):
+    time = numpy.arange(0, 200e-9, STEP_S)
+    level = VDD * (numpy.mod(time, 25e-9) < 12.5e-9)
+    run = write_run(tmp_path, time, {"clk": level, "outp": 0.6 + 0 * time, "outn": 0.6 + 0 * time})
+    with pytest.raises(post.BenchError, match="stretched"):
+        post.step(run)
+
+
+@pytest.mark.parametrize("drift", [+5e-3, -5e-3])
+def test_droop_is_a_magnitude(tmp_path, capsys, drift):
+    time = numpy.arange(0, 300e-9, STEP_S)
+    level = clock(time, [20e-9, 280e-9], [260e-9, 1.0])
+    held = 0.4 + drift * numpy.clip((time - 30e-9) / 200e-9, 0, None)
+    run = write_run(tmp_path, time, {"clk": level, "outp": 0.6 + held / 2, "outn": 0.6 - held / 2})
+    post.droop(run)
+    assert figures(capsys.readouterr().out)["droop_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_fft_window_waits_for_the_common_mode():
+    common = numpy.concatenate([numpy.full(6, 5e-3), numpy.full(70, 1e-3)])
+    assert post.fft_window(common) == 6
+    with pytest.raises(post.BenchError, match="never stays"):
+        post.fft_window(numpy.concatenate([numpy.full(6, 1e-3), numpy.full(70, 2.5e-3)]))
+
+
+@pytest.mark.parametrize("line, charged", [
+    (".ic v(xdut.cmc)=0 v(xdut.xcmfb.topp)=0.0", []),
+    (".ic v(xdut.cmc)=0.38", ["v(xdut.cmc)=0.38"]),
+    (".IC V(xdut.xcmfb.topp)={vdd/2}", ["V(xdut.xcmfb.topp)={vdd/2}"]),
+])
+def test_rampup_refuses_charged_nodes(line, charged):
+    assert post.charged_nodes(f"* deck\n{line}\n.end\n") == charged
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "mestrack.post", "step"], cwd=ROOT, capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert "waves.raw" in done.stderr
