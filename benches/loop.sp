@@ -26,11 +26,11 @@ vdd vdd 0 {vdd}
 ibias 0 ibias 20u
 rbias ibias 0 1meg
 
-* starts and ends in hold, so that .op and .ac see the hold phase
-vclock clksrc 0 pwl(0 0 5n 0 {5n+edge} {vdd}
-+ {5n+period/2} {vdd} {5n+period/2+edge} 0 {5n+period} 0 {5n+period+edge} {vdd}
-+ {5n+1.5*period} {vdd} {5n+1.5*period+edge} 0 {5n+2*period} 0 {5n+2*period+edge} {vdd}
-+ {5n+2.5*period} {vdd} {5n+2.5*period+edge} 0)
+* twenty periods that start and end in hold, then a held clock, so that .op and .ac see the hold phase
+.param cycles=20
+vunit unit 0 pulse(0 1 5n {edge} {edge} {period/2-edge} {period})
+vwindow window 0 pwl(0 1 {5n+(cycles-0.25)*period} 1 {5n+(cycles-0.25)*period+edge} 0)
+bclock clksrc 0 v = {vdd} * v(unit) * v(window)
 rclock clksrc clk 100
 rclocknext clksrc clknext 100
 
@@ -61,7 +61,7 @@ rtiecmc cmc_amp tiecmc 1g
 * cmc and the CMFB capacitors at their typical design values; cmc is a port of loopcut here
 .ic v(cmc)=0.38 v(cmc_amp)=0.38 v(xdut.xcmfb.topp)={vdd/2} v(xdut.xcmfb.topn)={vdd/2} v(xdut.xcmfb.botp)=0.38 v(xdut.xcmfb.botn)=0.38
 
-.tran 50p {5n+2.5*period+100n}
+.tran 50p {5n+cycles*period+100n}
 
 .control
 run
@@ -75,16 +75,51 @@ set target_cmc = "$&settled_cmc"
 set tie_sp = "$&settled_sp"
 set tie_sn = "$&settled_sn"
 set tie_cmc = "$&settled_cmc"
-
-* gate and switch leakage flows through the ties at DC, so each tie is moved until its node sits where the transient left it
-repeat 5
 alter vtiesp dc = $tie_sp
 alter vtiesn dc = $tie_sn
 alter vtiecmc dc = $tie_cmc
 op
-let next_sp = $tie_sp - (v(sp_amp) - $target_sp)
-let next_sn = $tie_sn - (v(sn_amp) - $target_sn)
-let next_cmc = $tie_cmc - (v(cmc_amp) - $target_cmc)
+let miss_sp = v(sp_amp) - $target_sp
+let miss_sn = v(sn_amp) - $target_sn
+let miss_cmc = v(cmc_amp) - $target_cmc
+set last_tie_sp = "$tie_sp"
+set last_tie_sn = "$tie_sn"
+set last_tie_cmc = "$tie_cmc"
+set last_miss_sp = "$&miss_sp"
+set last_miss_sn = "$&miss_sn"
+set last_miss_cmc = "$&miss_cmc"
+let next_sp = $tie_sp - miss_sp
+let next_sn = $tie_sn - miss_sn
+let next_cmc = $tie_cmc - miss_cmc
+set tie_sp = "$&next_sp"
+set tie_sn = "$&next_sn"
+set tie_cmc = "$&next_cmc"
+
+* leakage into these nodes flows through the ties at DC (at ff_hot an off bottom-plate switch is a few
+* hundred kilohms), so each tie is moved by secant steps until its node sits where the transient left it
+repeat 8
+alter vtiesp dc = $tie_sp
+alter vtiesn dc = $tie_sn
+alter vtiecmc dc = $tie_cmc
+op
+let miss_sp = v(sp_amp) - $target_sp
+let miss_sn = v(sn_amp) - $target_sn
+let miss_cmc = v(cmc_amp) - $target_cmc
+let step_sp = $tie_sp - $last_tie_sp
+let step_sn = $tie_sn - $last_tie_sn
+let step_cmc = $tie_cmc - $last_tie_cmc
+let change_sp = miss_sp - $last_miss_sp
+let change_sn = miss_sn - $last_miss_sn
+let change_cmc = miss_cmc - $last_miss_cmc
+let next_sp = $tie_sp - miss_sp * step_sp / (change_sp + 1e-15 * (abs(change_sp) lt 1e-15))
+let next_sn = $tie_sn - miss_sn * step_sn / (change_sn + 1e-15 * (abs(change_sn) lt 1e-15))
+let next_cmc = $tie_cmc - miss_cmc * step_cmc / (change_cmc + 1e-15 * (abs(change_cmc) lt 1e-15))
+set last_tie_sp = "$tie_sp"
+set last_tie_sn = "$tie_sn"
+set last_tie_cmc = "$tie_cmc"
+set last_miss_sp = "$&miss_sp"
+set last_miss_sn = "$&miss_sn"
+set last_miss_cmc = "$&miss_cmc"
 set tie_sp = "$&next_sp"
 set tie_sn = "$&next_sn"
 set tie_cmc = "$&next_cmc"
@@ -96,7 +131,8 @@ op
 let common_error = (v(outp) + v(outn))/2 - v(xdut.vocm)
 let differential_output = v(outp) - v(outn)
 let summing_error = v(sp_amp) - $target_sp
-print common_error differential_output summing_error
+let control_error = v(cmc_amp) - $target_cmc
+print common_error differential_output summing_error control_error
 if abs(common_error) < 0.02
 
 * differential loop, voltage then current injection; a unit current into each side is a unit differential-mode current

@@ -48,9 +48,16 @@ Benches
 
 Loop bench operating point at a rail
    Cause: gate and switch leakage into the summing nodes and cmc flows through the 1 Gohm ties at
-   DC, which moved sp by 34 mV, and the open-loop OTA drove both outputs to 1.11 V. Fix: the loop
-   bench moves each tie source until its node sits at the value the transient left, five passes,
-   before it checks the output common mode.
+   DC, which moved sp by 34 mV at tt, and the open-loop OTA drove both outputs to 1.11 V. At ff_hot
+   an off bottom-plate switch is a few hundred kilohms at zero Vds, so a tie at the settled value
+   cannot hold the node at all. Fix: the loop bench moves each tie source by secant steps until its
+   node sits within a microvolt of the value that the transient left, then checks the output common
+   mode. The transient runs twenty periods before the hold, because two left the common-mode loop
+   57 mV from vocm.
+
+Comparison read as a file name
+   Cause: a less-than sign in a .control expression was taken as input redirection. Fix: the
+   comparison is written with lt.
 
 Differential loop gain read as 0 dB
    Cause: a differential current injection of 0.5 A per side was divided by a unit forward current.
