@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Print the README's results table from a sign-off run's spec/values.csv and spec/table.md."""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+
+def specification(paths):
+    rows = {}
+    for path in paths:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def limit(row):
+    parts = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
+    text = ", ".join(part for part in parts if part)
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else "build/signoff/mestrack")
+    values, table = folder / "spec" / "values.csv", folder / "spec" / "table.md"
+    try:
+        rows = list(csv.DictReader(values.open()))
+        spec = specification(["signoff/mestrack.limits.toml", "signoff/mestrack.toml"])
+        about = {row.get("about", ""): name for name, row in spec.items()}
+        status = {}
+        for line in table.read_text().splitlines()[2:]:
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            status[about.get(cells[0], cells[0])] = cells[-1]
+    except (OSError, csv.Error, IndexError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"results_table: cannot read {folder}: {error}")
+    figures, units, order = {}, {}, []
+    for row in rows:
+        name, where = row["row"], row["where"]
+        corner = where.replace(",", " ").split()[0] if where.split() else where
+        if name not in figures:
+            order.append(name)
+        units[name] = row["unit"]
+        figures.setdefault(name, {}).setdefault(corner, []).append(float(row["value"]))
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | Unit | Status |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    order += [name for name in spec if name not in order]
+    for name in order:
+        cells = []
+        for corner in CORNERS:
+            found = figures.get(name, {}).get(corner)
+            if not found:
+                cells.append("")
+            elif len(found) == 1:
+                cells.append(f"{found[0]:.4g}")
+            elif "statistic" in spec.get(name, {}):
+                cells.append(f"{min(found):.4g} to {max(found):.4g} ({spec[name]['statistic']})")
+            else:
+                cells.append(f"{min(found):.4g} to {max(found):.4g} ({len(found)} samples)")
+        unit = units.get(name, spec.get(name, {}).get("unit", ""))
+        print(f"| {name} | {limit(spec.get(name, {}))} | " + " | ".join(cells) + f" | {unit} | {status.get(name, '')} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
