@@ -5,11 +5,11 @@ mestrack loop bench: differential and common-mode loop gain in a settled hold
 * mestrack's own wiring, with the loop opened at the OTA inputs (sp, sn) and at cmc for injection
 .subckt loopcut vdd vss clk ibias inp inn outp outn sp sp_amp sn sn_amp cmc cmc_amp
 xclock vdd vss clk p1 p1b p1e p1eb p2 p2b clkgen
-xbias vdd vss ibias vcmi vocm vbp vbpc vbn vbnc bias
+xbias vdd vss ibias vcmi vocm vbp vbpc vbn vbnc vbcm bias
 xsampler vdd vss inp inn xp xn sp sn p1 p1b sampler
 xhold vdd vss xp xn sp sn outp outn vcmi p1 p1b p1e p1eb p2 p2b holdsw
 xamp vdd vss sn_amp sp_amp outp outn cmc_amp vbp vbpc vbn vbnc ota
-xcmfb vdd vss outp outn cmc vocm vbn p1 p1b p2 p2b cmfb
+xcmfb vdd vss outp outn cmc vocm vbcm p1 p1b p2 p2b cmfb
 xwsp sp vss cparasitic c=8f
 xwsn sn vss cparasitic c=8f
 xwxp xp vss cparasitic c=15f

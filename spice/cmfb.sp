@@ -1,4 +1,4 @@
-.subckt cmfb vdd vss outp outn cmc vocm vbn p1 p1b p2 p2b
+.subckt cmfb vdd vss outp outn cmc vocm vbcm p1 p1b p2 p2b
 
 * sensing capacitors
 xcsp outp cmc cap_cmim w=16.33u l=16.33u  ; 0.4 pF, about 0.8 of the cmc gate load, so the common mode settles within 2 mV of vocm in a hold
@@ -13,16 +13,18 @@ xsop outp p1 topp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 xsopp outp p1b topp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xson outn p1 topn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsonp outn p1b topn vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xscp cmc p1 botp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; cmc near 0.38 V, nmos alone
-xscn cmc p1 botn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xscp cmc p1 botp cmc sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; bulk on cmc in its own p-well, since at ss_cold the body effect leaves the switch almost off
+xscn cmc p1 botn cmc sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * refresh in hold
 xsrp vocm p2 topp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsrpp vocm p2b topp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsrn vocm p2 topn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsrnp vocm p2b topn vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsbp vbn p2 botp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsbn vbn p2 botn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsbp vbcm p2 botp vbcm sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xscp, bulk on vbcm
+xsbn vbcm p2 botn vbcm sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsharewell cmc vdd vss isolbox w=4u l=4u  ; p-well of xscp and xscn
+xrefreshwell vbcm vdd vss isolbox w=4u l=4u  ; p-well of xsbp and xsbn
 
 * wire estimates
 xwc cmc vss cparasitic c=10f  ; wire estimate

@@ -8,9 +8,9 @@
 vsrc vdd 0 pwl(0 0 1u {vdd})
 iin 0 ibias pwl(0 0 1u 20u)
 rin ibias 0 1meg
-xbias vdd 0 ibias vcmi vocm vbp vbpc vbn vbnc bias
+xbias vdd 0 ibias vcmi vocm vbp vbpc vbn vbnc vbcm bias
 xota vdd 0 sn sp outp outn cmc vbp vbpc vbn vbnc ota
-xcmfb vdd 0 outp outn cmc vocm vbn p1 p1b p2 p2b cmfb
+xcmfb vdd 0 outp outn cmc vocm vbcm p1 p1b p2 p2b cmfb
 
 * phases from bench inverters so that they follow the supply
 vclk1 c1 0 pulse(0 1.2 0 100p 100p 12.4n 25n)

@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 iin 0 ibias 20u
 rin ibias 0 1meg
-xbias vdd 0 ibias vcmi vocm vbp vbpc vbn vbnc bias
+xbias vdd 0 ibias vcmi vocm vbp vbpc vbn vbnc vbcm bias
 
 vinp inp vcmi dc 0 ac 0.5
 vinn inn vcmi dc 0 ac 0.5 180

@@ -7,9 +7,9 @@
 vdd vdd 0 {vdd}
 iin 0 ibias 20u
 rin ibias 0 1meg
-xbias vdd 0 ibias vcmi vocm vbp vbpc vbn vbnc bias
+xbias vdd 0 ibias vcmi vocm vbp vbpc vbn vbnc vbcm bias
 xota vdd 0 gn gp outp outn cmc vbp vbpc vbn vbnc ota
-xcmfb vdd 0 outp outn cmf vocm vbn 0 vdd vdd 0 cmfb
+xcmfb vdd 0 outp outn cmf vocm vbcm 0 vdd vdd 0 cmfb
 
 * flip-around network with the switch estimate
 xfp outp xpr 0 rppd w=2u l=1u b=0
