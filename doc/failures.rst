@@ -32,6 +32,13 @@ Operating point on the isolated p-well
    Cause: .op failed at ss_cold on the internal node of the kit's isolbox diode. Fix: rshunt of 1e12
    ohm in the block decks.
 
+Bottom-plate release from a delayed clock
+   Cause: the bottom plate was let go by a delayed copy of p1 through two inverter chains, whose
+   fast edges coupled onto the bottom-plate devices and whose delay did not follow the gate
+   discharge at every corner. Fix: the release inverter is driven from the guard node, so xground
+   waits for the gate to fall at every corner, and xcharge was widened to 8 um so the top plate
+   stays within 0.12 V of vdd while the bottom plate falls.
+
 OTA, CMFB and bias
 ------------------
 
@@ -42,6 +49,27 @@ Floating cascode bias
 Common mode still moving at the step read
    Cause: the block step deck ran too few cycles and started cmc 60 mV from its ss_cold value.
    Fix: 12 cycles and a refresh capacitor of 0.2 pF instead of 0.1 pF.
+
+Output common mode away from vocm
+   Cause: the CMFB refreshed its capacitors between vocm and vbn, but the cmc that balances the
+   sinks in hold was 1 mV above vbn at tt and 17 mV at ff_hot, so the held common mode missed the
+   2 mV window of the fft bench. vocm also shared a divider with vcmi and moved by 7 mV with the
+   bottom-plate switch kicks. Fix: the refresh level vbcm comes from a quarter-scale replica of
+   one OTA half with its input at the hold level of the summing nodes, and vocm has its own
+   divider.
+
+Tail with a longer channel
+   Cause: a 1 um tail was tried to make the sink current less sensitive to the 55 mV drop of the
+   summing nodes between track and hold. Its current no longer matched the 0.35 um PMOS reference,
+   cmc moved by 30 mV and the first hold overstressed the flip-around devices. Fix: the tail was
+   put back to the load unit.
+
+CMFB switches in the dead zone at ss_cold
+   Cause: at 1.08 V and -40 C the 0.3 um NMOS switches on cmc (0.45 V) were barely on, and the
+   transmission gates at mid-rail reach 115 kohm for a 1u/2u pair, so the common mode took more
+   than 80 periods to settle from its initial condition. Fix, in part: the cmc-side and vbcm-side
+   switches sit in isolated p-wells with their bulk on their source, and the gates were widened to
+   1u/2u. The ss_cold convergence is still open.
 
 Benches
 -------
@@ -55,6 +83,12 @@ Loop bench operating point at a rail
    mode. The transient runs twenty periods before the hold, because two left the common-mode loop
    57 mV from vocm.
 
+Operating point lost in one mismatch sample
+   Cause: with rshunt at 1e12 ohm, the operating point of offset sample 14 at tt failed in every
+   stepping method and in the transient fallback, so the offset row had no value. Fix: rshunt of
+   1e10 ohm in the sign-off options, which moves a held summing node by less than 10 uV over the
+   droop bench's 200 ns.
+
 Comparison read as a file name
    Cause: a less-than sign in a .control expression was taken as input redirection. Fix: the
    comparison is written with lt.
@@ -66,3 +100,25 @@ Differential loop gain read as 0 dB
 Initial conditions on a renamed net
    Cause: in the loop bench cmc is a port of the opened subcircuit, so .ic on xdut.cmc named no
    node. Fix: the loop bench sets its own .ic on cmc and cmc_amp.
+
+Attempts on OTA gain and settling
+---------------------------------
+
+The startup row asks for every held sample within 4 mV of 0.4 V, which needs about 50 dB of OTA
+gain over the swing, and the settling row asks for 0.5 mV at ss_hot. Three attempts were made on
+the single-stage folded cascode.
+
+1. First cut (spice/ota.sp as it stands): 38 to 44 dB mid-swing, 31 dB at ss_hot near the output
+   extremes. Held samples in rampup are 5.5 to 10.6 mV from 0.4 V, settling at ss_hot is 3.1 mV.
+2. Gain-boost amplifiers on both cascodes: 55 to 61 dB mid-swing but 44.5 dB at ss_hot near the
+   extremes, and the boosters' slow settling left a 0.81 mV error at ss_hot. Not kept.
+3. Same topology with 1.5 times the current and lower current density in the loads: settling at
+   ss_hot fell to 0.66 mV, gain at ss_hot stayed at 34 to 39 dB, and the larger tail and cmc gate
+   loads broke the common-mode loop in the loop bench. Not kept.
+
+Analysis: at 125 C the kit's PSP model gives a saturation voltage of at least 138 mV (PMOS) and
+142 mV (NMOS) even in weak inversion, so two stacked devices sharing the 0.29 V between an output
+extreme and a rail at 1.08 V cannot both keep the 40 mV margin of the plan, and the NMOS gm/gds at
+ss_hot (13 to 16 at L = 0.5 um) caps the cascode's output resistance. A single-stage OTA therefore
+cannot reach 50 dB over the swing at ss_hot. The next step is a two-stage OTA (a folded-cascode
+first stage and a class-A output stage), which changes the plan and needs its own review.
