@@ -123,3 +123,41 @@ later reading of the plan and is marked S1 to S4. Cases found while designing ar
      - Rampup starts from zero charge with uic and no .ic, and its post script fails a deck that
        holds a non-zero .ic.
      - startup, all corners
+   * - D1
+     - fft at ff_hot. The CMFB refreshed its capacitors to vbn, but the cmc that balances the sinks in
+       hold sits 17 mV from vbn, so the held common mode missed vocm by 16.5 mV and the fft window
+       never opened.
+     - high
+     - The refresh level comes from a quarter-scale replica of one OTA half, and vocm has its own
+       divider away from the vcmi kicks.
+     - function and sfdr rows through the fft window, all corners
+   * - D2
+     - fft and step at ss_cold. The CMFB switches on cmc (0.45 V) and the transmission gates at
+       mid-rail are almost off at 1.08 V and -40 C, so the common mode takes more than 80 periods to
+       settle from its initial condition, and the first holds overstress the flip-around devices.
+     - high
+     - Bulk-tied CMFB switches in isolated p-wells and wider gates shorten it. The rest is open.
+     - stress and function rows at ss_cold, listed as open
+   * - D3
+     - Every corner. The bottom-plate switch charge drops the summing nodes by 44 to 69 mV in hold,
+       which moves the tail current, and the sink gate charge on cmc then shifts the held common mode
+       by a few millivolts.
+     - medium
+     - The replica input sits at 0.24 vdd, the hold level of the summing nodes.
+     - fft window, all corners
+   * - D4
+     - Rampup at every corner. At half supply the bootstrap capacitor's bottom plate floats in hold
+       while the top plate is charged, and the isolated p-well of the main switch is forward biased
+       by up to 485 mV against its input.
+     - high
+     - A 200 kohm divider holds both plates near vdd/2 while nothing switches, and a long-channel
+       pull-down driven from its own release inverter takes the top-plate charge current at half
+       supply. The worst rampup junction is now 294 mV at tt against the 300 mV row.
+     - junction_rampup, all corners
+   * - D5
+     - ss_hot, outputs at 0.29 V and 0.79 V. The kit's saturation voltage at 125 C is at least 138 mV
+       even in weak inversion, so the two devices between an output extreme and a rail cannot both
+       keep the 40 mV margin of R7, and the NMOS gm/gds of 13 to 16 caps the gain near 38 dB.
+     - high
+     - None in the single-stage OTA after three attempts. A two-stage OTA is the next step.
+     - startup and settling, listed as open

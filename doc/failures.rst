@@ -39,6 +39,18 @@ Bottom-plate release from a delayed clock
    waits for the gate to fall at every corner, and xcharge was widened to 8 um so the top plate
    stays within 0.12 V of vdd while the bottom plate falls.
 
+Bottom plate forward biased during power-up
+   Cause: in the rampup bench the clock generator gives no valid phases below about 0.45 V at
+   ss_cold, and Cb starts uncharged. The bottom plate floated, followed the input peaks and drifted
+   up, and once the gate fell near 0.55 V, xcharge lifted the top plate about 20 ns before the
+   guard-driven release turned xground on. The bottom plate rose to 0.53 V with the input at
+   0.04 V, which forward biased xmain by 485 mV. Pulling the bottom plate down alone does not help,
+   because an uncharged Cb then drags the top plate down and forward biases xcharge. Fix: a
+   200 kohm divider holds both plates near vdd/2 while nothing switches, and a second release
+   inverter on guard with no extra load drives xgroundearly, a 1 um long pull-down whose low
+   threshold lets it sink the xcharge current at 0.55 V. At full supply xgroundearly is slower
+   than xground, so the bottom-plate fall is unchanged.
+
 OTA, CMFB and bias
 ------------------
 
