@@ -161,3 +161,13 @@ later reading of the plan and is marked S1 to S4. Cases found while designing ar
      - high
      - None in the single-stage OTA after three attempts. A two-stage OTA is the next step.
      - startup and settling, listed as open
+   * - D6
+     - Track start at every corner. The flip-around gates released a plate held at the top of the
+       range while sp still floated, and p1e and p1 then added their own kicks, so the plate rose
+       0.26 to 0.31 V above its held value. In the step bench at ss_cold, with the common mode still
+       high in the first periods, xflipnn saw 1.30 V from gate to drain against 1.11 V.
+     - high
+     - p1e rises with clk and hold ends only once p1e is up, so the kicks land on the whole 1 pF
+       and stay within 110 mV. Hold now starts about 130 ps later at ss, which adds 6 to 8 % to the
+       settling error there.
+     - stress rows, all corners, and clamp_lead_ps of the clkgen timing deck

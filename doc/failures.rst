@@ -51,6 +51,46 @@ Bottom plate forward biased during power-up
    threshold lets it sink the xcharge current at 0.55 V. At full supply xgroundearly is slower
    than xground, so the bottom-plate fall is unchanged.
 
+Clock generator
+---------------
+
+Plate lifted above the supply at track start
+   Cause: the flip-around gates let go of xp and xn while sp and sn still floated, and p1e and the
+   bootstrapped gates rose only afterwards, so every kick landed on Cs in series with the small
+   summing-node capacitance. A plate held at the top of the range rose 0.26 to 0.31 V above its
+   held value, and in the step bench at ss_cold, while the common mode was still high in the
+   first periods, xn reached 1.30 V against the 1.11 V limit of xflipnn and xmain. Fix: p1e
+   follows clk directly, and the hold gate takes an inverter on p1e (clamped_n) in place of clk_n,
+   so hold ends only once sp and sn sit on vcmi. The kicks now land on the whole 1 pF and stay
+   between 30 and 110 mV on a full-scale held sample at every corner.
+
+Clock phases above the supply in the whole IP
+   Cause: p1 and p1b drive about 40 fF of gates in the IP, against the 140 fF that the block deck
+   assumed, so the kick from their own inputs put p1 46 mV above vdd in the fft bench at
+   ss_cold. Taking p1e off track_n left track_n, and the new clamped_n, just as lightly loaded.
+   Fix: cap_cmim of 100 fF on p1, 75 fF on p1b and 25 to 55 fF on early_n, track_n, clamped_n
+   and hold_n, a clamp inverter strong enough to rise before p1b, and a 24 um p2b pull-up whose
+   channel couples less of the rising p2 into p2b. The block deck now loads p1 and p1b with 40 fF.
+
+Floating nodes in the first clamp logic
+   Cause: the first version held p2b low until p1e was up. Its series PMOS pull-up left a stack
+   node that the rising p2 lifted 0.19 V above vdd, a NAND on p1e had its stack node pumped
+   0.19 V below ground, and p2b floated low for 0.3 ns and dipped 57 mV below ground. Fix: the
+   condition moved to the end of hold, where an inverter is enough and no node floats.
+
+Bootstrap bottom plate behind the first hold
+   Cause: with the clamp and the capacitors above, p1b and the gate discharge came about 40 ps
+   later, and in the first hold of the step and droop benches at tt the flip-around gates pulled
+   xn 0.33 V below the still high bottom plate, over the 300 mV junction row. Fix: 40 fF on hold_n
+   and a 3 um hold-gate stack move p2 back by about 50 ps at tt. With the bottom-plate release of
+   the current bootstrapped switch the first hold gives 261 mV.
+
+Next-stage bottom-plate gates kicked through a shared node
+   Cause: the benches' next stage tied every terminal of its hold switches to one quiet node. With
+   q1e now high while q2b rises, the flip gate kick reached q1e through the bottom-plate channels
+   and put it 40 mV above vdd at ff_hot. Fix: the summing nodes and vcmi of those switches sit on
+   a second node, tied to the first through 10 kohm so that it draws no supply current.
+
 OTA, CMFB and bias
 ------------------
 

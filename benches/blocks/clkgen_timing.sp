@@ -16,8 +16,8 @@ vcommon vcm 0 0.35
 xload vdd 0 half half vcm vcm half half vcm p1 p1b p1e p1eb p2 p2b holdsw
 
 * estimated bootswitch, cmfb and wire loads
-xloadp1 p1 0 cparasitic c=140f
-xloadp1b p1b 0 cparasitic c=140f
+xloadp1 p1 0 cparasitic c=40f
+xloadp1b p1b 0 cparasitic c=40f
 xloadp2 p2 0 cparasitic c=40f
 xloadp2b p2b 0 cparasitic c=40f
 xloadp1e p1e 0 cparasitic c=20f
@@ -56,6 +56,8 @@ meas tran tp1ebfall when v(p1eb)=$&h fall=1 td=45n
 meas tran tp2end when v(p2)=$&lo fall=1 td=45n
 meas tran tp1start when v(p1)=$&lo rise=1 td=45n
 meas tran tp1estart when v(p1e)=$&lo rise=1 td=45n
+meas tran tp1eup when v(p1e)=$&hi rise=1 td=45n
+meas tran tp2bstart when v(p2b)=$&lo rise=1 td=45n
 
 * supply current over one period
 meas tran isupply avg i(vsupply) from=30n to=55n
@@ -70,8 +72,7 @@ let p1e_fall_ps = (tp1elow - tp1ehigh)*1e12
 let p2_off_delay_ps = (tp2fall - tclkrise)*1e12
 let gap21_ps = (tp1rise - tp2fall)*1e12
 let gap21_foot_ps = (tp1start - tp2end)*1e12
-let gap2e_ps = (tp1erise - tp2fall)*1e12
-let gap2e_foot_ps = (tp1estart - tp2end)*1e12
+let clamp_lead_ps = (tp2bstart - tp1eup)*1e12
 let skew_p1_fall_ps = (tp1brise - tp1fall)*1e12
 let skew_p1_rise_ps = (tp1bfall - tp1rise)*1e12
 let skew_p1e_fall_ps = (tp1ebrise - tp1efall)*1e12
@@ -82,7 +83,7 @@ let gap_b12_ps = (tp2bfall - tp1brise)*1e12
 let gap_b21_ps = (tp1bfall - tp2brise)*1e12
 let power_uw = -isupply*v(vdd)[0]*1e6
 print p1e_delay_ps p1_delay_ps p1e_lead_ps p2_delay_ps gap12_ps gap12_foot_ps p1e_fall_ps
-print p2_off_delay_ps gap21_ps gap21_foot_ps gap2e_ps gap2e_foot_ps
+print p2_off_delay_ps gap21_ps gap21_foot_ps clamp_lead_ps
 print skew_p1_fall_ps skew_p1_rise_ps skew_p1e_fall_ps skew_p1e_rise_ps skew_p2_rise_ps skew_p2_fall_ps
 print gap_b12_ps gap_b21_ps power_uw
 write clkgen_timing.raw

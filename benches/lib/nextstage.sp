@@ -1,11 +1,15 @@
 .subckt nextstage vdd vss clk outp outn
 xclock vdd vss clk q1 q1b q1e q1eb q2 q2b clkgen
 
-* the next stage's own hold switches, for the gate load on its phases; their channels sit on a quiet node
-xhold vdd vss idle idle idle idle idle idle idle q1 q1b q1e q1eb q2 q2b holdsw
+* the next stage's own hold switches, for the gate load on its phases
+* summing nodes and vcmi sit on their own quiet node, because q1e is high while q2b rises and a
+* node shared with the plates would carry the flip gate kick into q1e
+xhold vdd vss idle idle rest rest idle idle rest q1 q1b q1e q1eb q2 q2b holdsw
 ridletop vdd idle 10k
 ridlebottom idle vss 10k
 xidlecap idle vss cap_cmim w=25.82u l=25.82u
+rrest idle rest 10k
+xrestcap rest vss cap_cmim w=25.82u l=25.82u
 
 * the next stage's bootstrapped switches, as their gate load on q1 and q1b
 xbootp q1 vss cap_cmim w=6.3u l=6.3u
