@@ -85,6 +85,12 @@ Bootstrap bottom plate behind the first hold
    and a 3 um hold-gate stack move p2 back by about 50 ps at tt. With the bottom-plate release of
    the current bootstrapped switch the first hold gives 261 mV.
 
+Bottom-plate lead lost
+   Cause: the shorter late-phase resistor that came with the clamp change left p1 only 42 ps
+   behind p1e at ff_hot and 60 ps at tt, against the 100 ps that the plan asks for. Fix: xlateres
+   of 8 um and xclockres of 10 um, which give 102 ps at ff_hot and 181 ps at ss_cold in the clkgen
+   timing deck, with p2 still 0.77 ns after clk at ss_cold.
+
 Next-stage bottom-plate gates kicked through a shared node
    Cause: the benches' next stage tied every terminal of its hold switches to one quiet node. With
    q1e now high while q2b rises, the flip gate kick reached q1e through the bottom-plate channels

@@ -17,13 +17,13 @@ xtracktopp track_n p2b vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85
 xtrackcap track_n vss cap_cmim w=4u l=4u
 
 * late phase
-xlateres track_n late_n vss rppd w=0.5u l=2u b=0
+xlateres track_n late_n vss rppd w=0.5u l=8u b=0 ; p1 falls 102 ps after p1e at ff_hot
 xlaten p1 late_n vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xlatep p1 late_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xlatecap p1 vss cap_cmim w=8.2u l=8.2u ; the gates on p1 are small, and without this its kick passes 40 mV at ss_cold
 
 * late complement
-xclockres clk clk_late vss rppd w=0.5u l=8u b=0
+xclockres clk clk_late vss rppd w=0.5u l=10u b=0 ; p1b follows p1, p2 still by 0.77 ns at ss_cold
 xlatebtopn p1b p2b lateb_stack vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; p1b falls only once p2b is up
 xlatebbotn lateb_stack clk_late vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; rc on clk lines p1b up with p1
 xlatebbotp p1b clk_late vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; rising p1b starts the hold gate
