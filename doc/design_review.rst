@@ -134,10 +134,13 @@ later reading of the plan and is marked S1 to S4. Cases found while designing ar
    * - D2
      - fft and step at ss_cold. The CMFB switches on cmc (0.45 V) and the transmission gates at
        mid-rail are almost off at 1.08 V and -40 C, so the common mode takes more than 80 periods to
-       settle from its initial condition, and the first holds overstress the flip-around devices.
+       settle from the typical cmc of the benches' initial condition (0.38 V against 0.45 V).
      - high
-     - Bulk-tied CMFB switches in isolated p-wells and wider gates shorten it. The rest is open.
-     - stress and function rows at ss_cold, listed as open
+     - Bulk-tied CMFB switches in isolated p-wells and wider gates shorten it, and the clock change
+       of D6 keeps the first holds within the stress limit. From a real power-up (rampup) the common
+       mode settles within 3.8 mV, but the fft window, settling and the loop bench at ss_cold are
+       still open.
+     - function, sfdr, settling, pm_dm and pm_cm at ss_cold, listed as open
    * - D3
      - Every corner. The bottom-plate switch charge drops the summing nodes by 44 to 69 mV in hold,
        which moves the tail current, and the sink gate charge on cmc then shifts the held common mode

@@ -180,3 +180,27 @@ extreme and a rail at 1.08 V cannot both keep the 40 mV margin of the plan, and 
 ss_hot (13 to 16 at L = 0.5 um) caps the cascode's output resistance. A single-stage OTA therefore
 cannot reach 50 dB over the swing at ss_hot. The next step is a two-stage OTA (a folded-cascode
 first stage and a class-A output stage), which changes the plan and needs its own review.
+
+Attempts on the held common mode
+--------------------------------
+
+The fft bench opens its window only once the held common mode stays within 2 mV of vocm. Four
+attempts were made, each judged on the last reads of a 30-period run of the fft stimulus
+(benches/blocks/cm_settle.sp).
+
+1. Replica of one OTA half for the refresh level, vocm on its own divider (kept): tt +0.9 to
+   +1.4 mV, ss_hot -0.2 to +0.2 mV, ff_hot -2.2 to -2.4 mV.
+2. Replica input at other levels (vcmi filtered, 0.215 vdd): moves the figure by less than
+   0.5 mV, because the replica shifts only about 1 mV for 58 mV of input. Not kept.
+3. Cr shared in hold and refreshed in track, with Cs and Cr of 0.2 pF, and an error amplifier that
+   holds the replica's cascode drains at vocm: tt -0.7 mV, but ff_hot -3.7 mV and ss_hot -3.3 mV,
+   and vbcm starts far from its ss_cold and ff_hot values, so the fft window at ff_hot no longer
+   opened. Not kept.
+4. 4 pF on vbp and 2 pF on vbpc and vbnc against the bias-line ripple: tt +0.4 to +0.8 mV, but
+   ff_hot -3.3 to -4.0 mV and ss_hot -0.5 to -1.2 mV. Not kept.
+
+Analysis: the remaining error at ff_hot comes from the replica's NMOS cascode, whose drain sits at
+vbcm (0.31 V at ff_hot) instead of near vocm, so its fold node is 22 mV below the OTA's, and from
+the step of cmc between track and hold (3.8 to 7 mV, mostly bias-line ripple), which the sink gate
+charge carries onto Cs. A replica whose output sits at vocm without a second high-impedance node
+is the next step.

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Print the README's results table from a sign-off run's spec/values.csv and spec/table.md."""
+"""Print the README's results table from a sign-off run's spec/values.csv and spec/table.md, and from
+the runs' own logs for rows that have a value at some corners only."""
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -21,6 +23,21 @@ def limit(row):
     parts = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
     text = ", ".join(part for part in parts if part)
     return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def printed(folder, row, corner):
+    """The figure that a run printed, for rows that signoff left without a value at some corner."""
+    bench, name = row.get("figure", ".").split(".", 1)
+    run = folder / "spec" / bench / corner
+    if not run.is_dir():
+        return ""
+    found = ""
+    for log in ("run.log", "post.log"):
+        path = run / log
+        if path.is_file():
+            for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(errors="replace"), re.M):
+                found = f"{float(match[1]):.4g}"
+    return found or "no figure"
 
 
 def main(argv):
@@ -51,7 +68,9 @@ def main(argv):
         cells = []
         for corner in CORNERS:
             found = figures.get(name, {}).get(corner)
-            if not found:
+            if not found and name not in figures and corner in spec.get(name, {}).get("corners", CORNERS):
+                cells.append(printed(folder, spec.get(name, {}), corner))
+            elif not found:
                 cells.append("")
             elif len(found) == 1:
                 cells.append(f"{found[0]:.4g}")
