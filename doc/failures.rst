@@ -1,7 +1,12 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix that was made.
+Each entry is a failure met while designing, with its cause and the fix that was made. A figure
+in an entry comes from the bench or block deck that the entry names, run at the corner it names
+with tools/benchrun or tools/ngrun on the commit that carries the fix. The first six entries on
+the bootstrapped switch and the first two on the OTA, CMFB and bias come from the block decks of
+the first cut, whose runs were not kept. The rows as they stand now are in the README's table,
+from the sign-off run of commit 54d14ee.
 
 Bootstrapped switch
 -------------------
@@ -22,7 +27,8 @@ Bottom plate driven below ground
 
 Logic nodes above the supply
    Cause: small logic nodes overshot vdd by 30 to 50 mV through gate-drain coupling of fast edges.
-   Fix: 10 to 30 fF of cap_cmim on those nodes, which is only partial (see the open stress rows).
+   Fix: 10 to 30 fF of cap_cmim on those nodes, which was only partial until the clock generator
+   changes below.
 
 Floating gate stack node
    Cause: the middle node of a NAND stack was kicked to -0.2 V. Fix: the gate was replaced by two
@@ -110,8 +116,8 @@ Common mode still moving at the step read
 
 Output common mode away from vocm
    Cause: the CMFB refreshed its capacitors between vocm and vbn, but the cmc that balances the
-   sinks in hold was 1 mV above vbn at tt and 17 mV at ff_hot, so the held common mode missed the
-   2 mV window of the fft bench. vocm also shared a divider with vcmi and moved by 7 mV with the
+   sinks in hold was 1 mV above vbn at tt and 17 mV at ff_hot (bias_op deck against the fft bench),
+   so the held common mode missed the 2 mV window of the fft bench by 16.5 mV at ff_hot. vocm also shared a divider with vcmi and moved by 7 mV with the
    bottom-plate switch kicks. Fix: the refresh level vbcm comes from a quarter-scale replica of
    one OTA half with its input at the hold level of the summing nodes, and vocm has its own
    divider.
@@ -119,13 +125,14 @@ Output common mode away from vocm
 Tail with a longer channel
    Cause: a 1 um tail was tried to make the sink current less sensitive to the 55 mV drop of the
    summing nodes between track and hold. Its current no longer matched the 0.35 um PMOS reference,
-   cmc moved by 30 mV and the first hold overstressed the flip-around devices. Fix: the tail was
+   cmc moved by 30 mV in the fft bench at tt and the first hold overstressed the flip-around
+   devices by 70 mV. Fix: the tail was
    put back to the load unit.
 
 CMFB switches in the dead zone at ss_cold
    Cause: at 1.08 V and -40 C the 0.3 um NMOS switches on cmc (0.45 V) were barely on, and the
-   transmission gates at mid-rail reach 115 kohm for a 1u/2u pair, so the common mode took more
-   than 80 periods to settle from its initial condition. Fix, in part: the cmc-side and vbcm-side
+   transmission gates at mid-rail reach 115 kohm for a 1u/2u pair (cmfb_ron deck), so the common
+   mode took more than 80 periods to settle from its initial condition in the fft bench at ss_cold. Fix, in part: the cmc-side and vbcm-side
    switches sit in isolated p-wells with their bulk on their source, and the gates were widened to
    1u/2u. The ss_cold convergence is still open.
 
@@ -142,7 +149,8 @@ Loop bench operating point at a rail
    57 mV from vocm.
 
 Operating point lost in one mismatch sample
-   Cause: with rshunt at 1e12 ohm, the operating point of offset sample 14 at tt failed in every
+   Cause: with rshunt at 1e12 ohm, in the sign-off run of commit c990443 the operating point of
+   offset sample 14 at tt failed in every
    stepping method and in the transient fallback, so the offset row had no value. Fix: rshunt of
    1e10 ohm in the sign-off options, which moves a held summing node by less than 10 uV over the
    droop bench's 200 ns.

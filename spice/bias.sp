@@ -13,8 +13,9 @@ xrpref vbp vbpc vss rppd w=0.5u l=14u b=0  ; sets load vsd near 0.15 V
 xprefc vbp vbpc psrc vdd sg13_lv_pmos w=16u l=0.25u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; pmos cascode density
 xpref psrc vbp vdd vdd sg13_lv_pmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; load density, 20 uA
 
-* common-mode reference: a quarter of one ota half with its input at vcmi; the diode on the
-* cascode drain gives the cmc gate voltage that balances the fold node, for the cmfb refresh
+* common-mode reference, a quarter of one ota half
+* The diode on the cascode drain gives the cmc gate voltage that balances the fold node, which the
+* cmfb refresh takes as its bottom-plate level.
 xrtail1 rtail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; tail unit, 25 uA
 xrtail2 rtail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xrin1 rfold vcmh rtail rtail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; input unit, gives the tail its ota vsd in hold
