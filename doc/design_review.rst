@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and every case below was
-worked by hand from the kit's model files with real loads. Each case names the failing condition, how
-much it matters, what was changed and which bench or row now covers it. Thresholds in R2 and R3 were
-first hand estimates and are now read from the gm/ID sweeps at each corner. The second group came from a
+The plan was read against the specification before any circuit was drawn. Each case below was
+computed from the kit's model files, the plan's budgets and the real loads, without simulation, and
+names the failing condition, how much it matters, what was changed and which bench or row now covers
+it. Thresholds in R2 and R3 were first estimated from the model files and are now read from the gm/ID
+sweeps at each corner. The second group came from a
 later reading of the plan and is marked S1 to S4. Cases found while designing are marked D.
 Their figures come from the whole-IP benches run with tools/benchrun at the corner named, on the
 commits before and after the fix (D1 to D3 around b21bf65, D4 around 4e75c64, D6 around 2be2404,
@@ -178,3 +179,69 @@ the sign-off run of commit 54d14ee that the README's table comes from.
        and stay within 110 mV. Hold now starts about 130 ps later at ss, which adds 6 to 8 % to the
        settling error there.
      - stress rows, all corners, and clamp_lead_ps of the clkgen timing deck
+
+Two-stage OTA, CMFB and extraction
+----------------------------------
+
+The first cut missed settling, startup and the common-mode window with a single-stage OTA, so the
+plan moved to a two-stage OTA, a CMFB with gain on its static error, and the project's own
+extraction of the sampler. The changed plan was read against the specification, and each case below
+was computed from the first cut's measured figures and the kit's model files. No simulation was run
+for these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - An integrating CMFB inside a loop that already passes through the OTA's dominant pole (0.25 to
+       0.45 MHz for 250 MHz and 55 to 60 dB). Settling within 10 periods needs a crossover near
+       2 MHz, where the phase is -167 deg, so pm_cm is about 13 deg.
+     - high
+     - The error amplifier has finite gain (20 to 30 dB, output pole above 1 GHz), and cmc steers
+       only a share of the first-stage current.
+     - pm_cm, all corners
+   * - T2
+     - CMFB error amplifier at 1.08 V. The sensed common mode and vocm sit at 0.54 V, where an NMOS
+       pair at ss_cold needs its sources below ground and a PMOS pair needs them above 1.09 V, and at
+       ss_hot either tail keeps 0.09 V against a saturation voltage of 0.14 V.
+     - high
+     - The switched capacitors store vocm less vcmi, so a PMOS pair compares the shifted common mode
+       near vcmi and its tail keeps about 0.16 V at ss_cold.
+     - function and sfdr at ss_cold and ss_hot, common mode printed by the fft and step post scripts
+   * - T3
+     - First stage at ss_hot. The second stage gives about 7.5, so 55 dB needs about 75 from the
+       first. Cascodes on the NMOS side only give the input device's own gm/gds, about 41 dB in
+       total, and a telescopic first stage cannot hold its output high enough for the second-stage
+       gate at the hot corners.
+     - high
+     - A folded-cascode first stage with cascodes on both sides, whose output can reach
+       1.08 V - 2 x 0.138 V = 0.80 V, with its gain shown at 0.29 V and 0.79 V at ss_hot before the
+       rest was sized.
+     - OTA gain block deck at ss_hot and ss_cold, startup and settling, all corners
+   * - T4
+     - Hold start. With Cc = 1 pF, 300 uA slews 0.25 V in 2.1 ns, most of the settling margin. In
+       track nothing holds the first-stage outputs, so 2 mV of offset times 70 puts 140 mV across
+       them and recovery costs up to 3 ns at three sigma. The power split assumed 0.65 mW outside
+       the OTA where the first cut measured 1.13 mW.
+     - medium
+     - Second-stage current sized from (CL + Cc) x 0.25 V / 1.5 ns, first-stage outputs shorted
+       during p1, and power budgeted from the measured figure.
+     - settling, all corners, settling_mismatch (step bench on 30 samples at tt), power at tt
+   * - T5
+     - Extraction. The kit's isolbox takes the l and w of the whole box and derives the p-well as
+       (w - 2.1 um)(l - 2.1 um). Written with area and perimeter it keeps a 1 fF default, and
+       written with the p-well's own size the inset is applied twice, so an 8 um by 6 um well of
+       about 57 fF becomes 30 fF. LVS and the wiring-capacitance check both pass, while the boost
+       ratio of the switch moves.
+     - medium
+     - Each isolbox is written with the l and w of its drawn box, and the extraction script fails
+       when the derived p-well area differs from the drawn one by more than 3 %.
+     - tests of the extraction script with a known box, core_stress and every stress row on the
+       extracted core
+
