@@ -119,8 +119,16 @@ def _line_error(run, edge, label):
     final = offset + slope * HOLD_READ_S
     actual = float(run.differential("outp", "outn", edge + HOLD_READ_S))
     print(f"step {label}: hold from {edge * 1e9:.2f} ns, output {actual * 1e3:+.3f} mV at 10 ns, line {final * 1e3:+.3f} mV, "
-          f"slope {slope * 1e-6:+.3f} mV/us")
+          f"slope {slope * 1e-3:+.3f} mV/us")
     return actual - final
+
+
+def _held_common(run, edge, label):
+    """Output common mode against vocm at the 10 ns read of a hold."""
+    read = edge + HOLD_READ_S
+    common = float((run.at("outp", read) + run.at("outn", read)) / 2 - run.at("xdut.vocm", read))
+    print(f"step {label}: output common mode {common * 1e3:+.3f} mV from vocm at 10 ns")
+    return common
 
 
 def step(run):
@@ -131,7 +139,13 @@ def step(run):
         stretched = numpy.append(stretched, edges[-1])
     if stretched.size != 2:
         raise BenchError(f"step bench needs two stretched holds, found {stretched.size}")
-    errors = [_line_error(run, edge, label) for edge, label in zip(stretched, ("after hold edge", "after track edge"))]
+    labels = ("after hold edge", "after track edge")
+    errors = [_line_error(run, edge, label) for edge, label in zip(stretched, labels)]
+    commons = [_held_common(run, edge, label) for edge, label in zip(stretched, labels)]
+    for common, label in zip(commons, labels):
+        if abs(common) > COMMON_MODE_WINDOW_V:
+            raise BenchError(f"{label}: output common mode is {common * 1e3:+.2f} mV from vocm at the 10 ns read, "
+                             f"outside {COMMON_MODE_WINDOW_V * 1e3:g} mV")
     print(f"settle_error_mv = {max(abs(error) for error in errors) * 1e3:.4f}")
 
 

@@ -59,9 +59,33 @@ def hold_record(first_error, second_error):
 @pytest.mark.parametrize("first, second", [(-3e-3, 0.1e-3), (0.1e-3, -3e-3)])
 def test_settling_error_is_the_larger_magnitude(tmp_path, capsys, first, second):
     time, level, output = hold_record(first, second)
-    run = write_run(tmp_path, time, {"clk": level, "outp": output / 2 + 0.6, "outn": -output / 2 + 0.6})
+    run = write_run(tmp_path, time, {"clk": level, "outp": output / 2 + 0.6, "outn": -output / 2 + 0.6,
+                                     "xdut.vocm": 0.6 + 0 * time})
     post.step(run)
     assert figures(capsys.readouterr().out)["settle_error_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("hold", [0, 1])
+@pytest.mark.parametrize("shift, passes", [(1.9e-3, True), (2.1e-3, False), (-1.9e-3, True), (-2.1e-3, False)])
+def test_step_needs_the_held_common_mode_at_vocm(tmp_path, capsys, hold, shift, passes):
+    time, level, output = hold_record(-3e-3, 0.1e-3)
+    read = (12.5e-9, 200e-9)[hold] + 10e-9
+    common = 0.6 + numpy.where(numpy.abs(time - read) < 5e-9, shift, 0.0)
+    run = write_run(tmp_path, time, {"clk": level, "outp": common + output / 2, "outn": common - output / 2,
+                                     "xdut.vocm": 0.6 + 0 * time})
+    if passes:
+        post.step(run)
+        assert figures(capsys.readouterr().out)["settle_error_mv"] == pytest.approx(3.0, abs=0.01)
+    else:
+        with pytest.raises(post.BenchError, match=("after hold edge", "after track edge")[hold]):
+            post.step(run)
+
+
+def test_step_without_vocm_fails(tmp_path):
+    time, level, output = hold_record(-3e-3, 0.1e-3)
+    run = write_run(tmp_path, time, {"clk": level, "outp": output / 2 + 0.6, "outn": -output / 2 + 0.6})
+    with pytest.raises(raw.RawError, match="vocm"):
+        post.step(run)
 
 
 def test_step_without_stretched_holds_fails(tmp_path):
