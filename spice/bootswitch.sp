@@ -4,15 +4,13 @@
 
 * main switch
 xmain vout gate vin bottom sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; 22 ohm at tt, 34 ohm at ss_hot top of range
-xmainwell bottom vdd vss isolbox w=10u l=8u ; isolated p-well under xmain
-xgatewire gate vss cparasitic c=6f ; wire estimate, gate line along xmain
+xmainwell bottom vdd vss isolbox l=11.7u w=7.9u ; isolated p-well under xmain, the drawn box
 
 * bootstrap capacitor and its bottom plate
 xboot top bottom cap_cmim w=20.8u l=20.8u ; 650 fF, r near 0.8 against about 170 fF on the gate
-xtopwire top vss cparasitic c=2f ; wire estimate
 xtie vin gate bottom bottom sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; weak on purpose, bottom and gate rise over 0.5 ns
 xfollow pgate gate bottom bottom sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds pgate on vin once boosted
-xtiewell bottom vdd vss isolbox w=7u l=6u ; shared p-well of xtie and xfollow
+xtiewell bottom vdd vss isolbox l=8.1u w=6.9u ; shared p-well of xtie and xfollow, the drawn box
 xground bottom groundgate vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; small, so the bottom plate falls slowly enough for xcharge to hold top at vdd
 xgroundlate bottom groundlate vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; holds the bottom plate against top charge sharing at track start
 
@@ -29,7 +27,7 @@ xprotect gate vdd guard guard sg13_lv_nmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=
 xdischarge guard p1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sets the discharge rate
 xguard guard p1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; guard held at vdd in track
 xguardcap guard vss cap_cmim w=3.2u l=3.2u ; 15 fF against clock kick above vdd
-xguardwell guard vdd vss isolbox w=8u l=6u ; isolated p-well of xprotect
+xguardwell guard vdd vss isolbox l=10.2u w=8.9u ; isolated p-well of xprotect, the drawn box
 
 * bottom plate release
 * groundgate is taken from guard rather than from a delayed clock, so xground waits for the

@@ -24,10 +24,4 @@ xcsn6 sn xn cap_cmim w=9.08u l=9.08u
 xcsn7 sn xn cap_cmim w=9.08u l=9.08u
 xcsn8 sn xn cap_cmim w=9.08u l=9.08u
 
-* wiring
-xplatewirep xp vss cparasitic c=15f ; wire estimate, plate bus
-xplatewiren xn vss cparasitic c=15f ; wire estimate, plate bus
-xsumwirep sp vss cparasitic c=10f ; wire estimate, summing bus
-xsumwiren sn vss cparasitic c=10f ; wire estimate, summing bus
-
 .ends sampler
