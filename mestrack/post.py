@@ -15,6 +15,7 @@ from mestrack import raw, spectrum, stress
 PERIOD_S = 25e-9
 HOLD_READ_S = 10e-9
 FFT_POINTS, FFT_CYCLES = 64, 13
+FFT_SETTLING_HOLDS = 20
 COMMON_MODE_WINDOW_V = 2e-3
 RAMP_CONSTANT_FROM_S = 1.2e-6
 
@@ -58,10 +59,12 @@ class Run:
 OUTPUT_STACK = ("xloadp1", "xcasp1", "xcanp1", "xsinkp1", "xloadn1", "xcasn1", "xcann1", "xsinkn1")
 
 
-def fft_window(common):
-    """First sample from which the common mode stays within the window for a whole record."""
+def fft_window(common, earliest=FFT_SETTLING_HOLDS):
+    """First sample, after the settling holds, from which the common mode stays within the window for a whole record."""
+    if common.size < earliest + FFT_POINTS:
+        raise BenchError(f"record holds {common.size} samples, fewer than {earliest} settling holds and {FFT_POINTS} points")
     inside = numpy.abs(common) < COMMON_MODE_WINDOW_V
-    for first in range(common.size - FFT_POINTS + 1):
+    for first in range(earliest, common.size - FFT_POINTS + 1):
         if inside[first:first + FFT_POINTS].all():
             return first
     worst = numpy.max(numpy.abs(common[-FFT_POINTS:])) if common.size >= FFT_POINTS else float("nan")

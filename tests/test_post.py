@@ -108,9 +108,22 @@ def test_droop_is_a_magnitude(tmp_path, capsys, drift):
 
 def test_fft_window_waits_for_the_common_mode():
     common = numpy.concatenate([numpy.full(6, 5e-3), numpy.full(70, 1e-3)])
-    assert post.fft_window(common) == 6
+    assert post.fft_window(common, earliest=0) == 6
     with pytest.raises(post.BenchError, match="never stays"):
-        post.fft_window(numpy.concatenate([numpy.full(6, 1e-3), numpy.full(70, 2.5e-3)]))
+        post.fft_window(numpy.concatenate([numpy.full(6, 1e-3), numpy.full(70, 2.5e-3)]), earliest=0)
+
+
+def test_fft_window_skips_the_settling_holds():
+    common = numpy.full(86, 1e-3)
+    common[0] = 20e-3
+    assert post.fft_window(common) == 20
+    common[21] = 3e-3
+    assert post.fft_window(common) == 22
+
+
+def test_fft_window_refuses_a_short_record():
+    with pytest.raises(post.BenchError, match="fewer than 20 settling holds"):
+        post.fft_window(numpy.full(83, 1e-3))
 
 
 @pytest.mark.parametrize("line, charged", [
