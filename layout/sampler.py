@@ -21,6 +21,9 @@ SHARED = ["vss", "vdd", "p1", "p1b"]
 ROW_A_TOP = -2.0
 ROW_B_GAP = 3.0
 
+# side of Cb
+BOOST = 22.5
+
 # sampling capacitor array
 UNIT = 9.08
 PITCH = 12.5
@@ -266,7 +269,7 @@ def draw_switch(drawing):
     switch.substrate_tap(x, "a")
     x += 1.6
     for w, l, ng, drain, gate, source in [
-        (2.0, 0.13, 1, "guard", "p1b", "vss"),  # xdischarge
+        (5.0, 0.13, 1, "guard", "p1b", "vss"),  # xdischarge
         (1.0, 0.13, 1, "groundgate", "guard", "vss"),  # xreleasen
         (1.0, 0.13, 1, "holdfast", "guard", "vss"),  # xsensen
         (1.0, 0.13, 1, "pgate", "p1", "bottom"),  # xstart
@@ -317,12 +320,13 @@ def draw_switch(drawing):
     # capacitors over row b
     y = switch.row_b + 12.0
     cx = 2.0
-    cx = switch.capacitor(cx, y, 1.8, "pgate", "vss") + 1.5
+    cx = switch.capacitor(cx, y, 3.0, "pgate", "vss") + 1.5
     cx = switch.capacitor(cx, y, 3.2, "guard", "vss") + 1.5
     cx = switch.capacitor(cx, y, 4.5, "groundgate", "vss") + 1.5
     cx = switch.capacitor(cx, y, 4.5, "groundlate", "vss") + 1.5
+    cx = switch.capacitor(cx, y, 3.6, "holdfast", "vss") + 1.5
     # Cb beside xmain, with its top plate's drop left of the source strap
-    switch.capacitor(switch.straps[0][1] - 26.0, y, 20.8, "top", "bottom")
+    switch.capacitor(switch.straps[0][1] - 5.2 - BOOST, y, BOOST, "top", "bottom")
 
     switch.route(switch.right)
     drawing.cell = drawing.top
