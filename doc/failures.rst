@@ -136,6 +136,147 @@ CMFB switches in the dead zone at ss_cold
    switches sit in isolated p-wells with their bulk on their source, and the gates were widened to
    1u/2u. The ss_cold convergence is still open.
 
+Layout of the sampler core
+--------------------------
+
+The entries below name the run folders of their design runs under build/dev, which are not kept.
+A frozen run used a copy of the other blocks and of the bench start, taken while the OTA and CMFB
+were still being changed, so that those blocks did not move the comparison. A sampler figure is the
+worst over the sampler's own devices on the extracted core.
+
+Isolated device too close to its n-well ring
+   The first isolated NMOS had its active area 0.5 um from the inner edge of the isolbox ring. The
+   kit's rule nmosi.b asks for 1.24 um of nBuLay around every active area in an isolated p-well, and
+   the isolbox PCell stops the nBuLay 0.65 um outside the p-well, so every active area must stay 0.6
+   um inside it. layout/sampler.py keeps 0.6 um on every side and sizes each box from its contents.
+   Shown by the drc check of a configuration on the single isolated device.
+
+Kit tap joins an isolated p-well to the substrate
+   The kit's ptap1 PCell writes a sub! text on layers 40/0 and 63/0. Inside an isolated p-well,
+   Magic took that text as the substrate name and merged the p-well with vss, so the extracted
+   source and bulk of the device landed on the substrate. Taps inside isolated p-wells are drawn as
+   plain active, pSD, contacts and Metal1 (layout/devices.py), and layout/extract.py removes sub!
+   texts from its flat copy before Magic reads it. Shown by the netlist of layout/extract.py on the
+   single device.
+
+PMOS PCell lists every Metal1 strip twice
+   The pmos PCell draws each source and drain strip twice. Assigning nets to strips in turn then put
+   the drain of xcharge on vdd and shorted top, gate, guard and pgate to vdd through the channel.
+   The strips are now read as merged shapes. Shown by the device list of the extracted sampler,
+   where xcharge and xprotect had every terminal on vdd.
+
+Lines from both rows cross in the channel
+   With every terminal brought to its track on Metal2, a line coming up from the row below and a
+   line coming down from the row above at the same x overlapped between their tracks. Lines from the
+   row below the channel use Metal2, lines from the row above use Metal4, and capacitor drops on
+   Metal4 search for an x clear of those lines. Shown by netgen on the extracted sampler against the
+   schematic, before the change many nets were one.
+
+Input and plate tracks side by side
+   The first channel ran the input and plate tracks, both 2 um wide, next to each other over the
+   whole switch, which gave 29 fF from inp to xp, about 3 % of Cs across the open switch in hold.
+   The plate now leaves xmain on a Metal2 bar above the device and the input track sits at the far
+   side of the channel, and every track spans only its own connections. The extracted coupling from
+   inp to xp is 5.4 fF, most of it between the Metal1 strips inside xmain. Shown by the capacitance
+   of the extracted sampler, summed by net pair.
+
+Rule fixes found by the kit's DRC
+   Via arrays of more than three by three need 0.29 um spacing (V3.b1, V4.b1), TopMetal1 must
+   enclose TopVia1 by 0.42 um (TV1.d), a 0.3 um finger gives too little Metal1 area under a via pad
+   (M1.d), and Metal4 lines at the 0.51 um strip pitch must be at most 0.28 um wide (M4.b). Shown by
+   the drc check of signoff/sampler.toml.
+
+signoff does not know the isolbox in a schematic
+   signoff 1.6c stops the lvs check of the sampler with "xswitchp/xmainwell uses isolbox, which is
+   neither a defined subcircuit nor a device of the kit", although the kit's isolbox is a subcircuit
+   of its diodes.lib and signoff itself asks for the project's own netlist of such a cell. No
+   schematic with an isolbox can pass lvs. netgen with the kit's setup, run by hand on the extracted
+   netlist against the schematic (parasitic capacitors and shorted dummies left out), reports that
+   the circuits match uniquely. Shown by the lvs check of signoff/sampler.toml.
+
+Kit LVS deck leaves the isolbox ring unconnected
+   The kit's KLayout LVS deck joins the isolbox's n terminal to nBuLay only, and the ring's active
+   area lies under the PCell's diode marker, which the deck excludes from its n-taps. The ring's
+   Metal1 and the label on it therefore form a net apart from the isolbox, and the deck reports a
+   mismatch on the first isolated device however its ring is wired. Magic joins the ring, the n-well
+   and nBuLay into one net. Shown by the kit's run_lvs.py on the single isolated device.
+
+Wire estimates in the switch schematic
+   spice/bootswitch.sp carried cparasitic wire estimates on gate and top, which lvs refuses as ideal
+   elements once the switch is part of a drawn cell. They were removed, since the extracted netlist
+   now carries the wiring. Shown by the lvs check of signoff/sampler.toml.
+
+Long clock and guard tracks kick their neighbours past the rails
+   The channel first ran p1 beside p1b and groundlate and groundgate beside guard over the whole
+   switch. The extraction gave 24 fF from p1 to p1b and 5 to 7 fF from guard to groundlate,
+   groundgate and pgate, and the core bench at ss_cold showed xopen with p1 35 mV below ground at
+   the hold edge and xgroundlate with groundlate 35 mV above vdd at track start (core_stress -5.2
+   and -4.9 mV on the sampler's own devices). p1 now lies between vin and vss, groundlate between
+   vss and vdd, and guard between vdd and p1b, and the drains of xprotect join on a bar above the
+   device, so no gate line runs beside a guard line. The sampler's own worst device at ss_cold is
+   then the boosted xcharge at +4.9 mV. Shown by the core bench of signoff/sampler.toml at ss_cold.
+
+Follower over its drain-source limit at the ss_bcs crossing
+   Cause: at each track start the p1 edge kicks pgate above vdd through the overlap of xopen. With
+   bcs capacitors the 5 fF of xpgatecap held it to 1.114 V, so xfollow saw 1.113 V from drain to
+   source against the 1.110 V limit. Fix: xpgatecap raised to 3 um by 3 um (14 fF) in
+   spice/bootswitch.sp and layout/sampler.py. On the block deck at ss_bcs a 10 fF capacitor left 2.8
+   mV of margin and halving xopen left 3.0 mV, against 5.7 mV for 14 fF, and the gate's rise time
+   stayed at 1.69 ns. Figures: stress_margin_mv in benches/blocks/sampler_step.sp at the crossing
+   ss_bcs, run folders build/dev/switch/base_ss_bcs, cap10_ss_bcs, open05_ss_bcs and cap13_ss_bcs.
+
+Boost ratio below the plan's range on the extracted core
+   Cause: the extracted gate and top carry 29 and 17 fF of wiring, against the 6 fF estimate of the
+   schematic. With every other net held at its value 285 ns into the tt core bench, gate and top
+   together load Cb with 185 fF, so the 650 fF Cb gave r = 0.779 (0.783 with the input at 0.85 V).
+   Fix: Cb raised to 22.5 um by 22.5 um (763 fF at tt), which gives r = 0.805 (0.808 at 0.85 V). On
+   the frozen core at ss_cold, with the input at 0.79 V in hold b, the largest drain-source voltage
+   of xprotect rose from 0.975 to 1.004 V, and the least stress margin of the sampler's devices went
+   from 4.83 to 4.78 mV. Figures: 1 MHz AC on gate and top (build/dev/switch/ratio_tt,
+   ratio_final_285e-9, ratio_final_310e-9), frozen core at ss_cold
+   (build/dev/switch/runs/base_ss_cold, v8_ss_cold).
+
+p-well of xmain forward biased at the first hold after the start
+   Cause: the benches start in track from an operating point in which Cb holds little charge (top
+   and gate at 1.17 V, bottom at 0.76 V at tt), so the first track is not boosted. In every later
+   hold the falling boosted gate drags top and, through Cb, the bottom plate down before xground
+   turns on. At the first hold the gate falls from only 1.17 V, xcharge holds top at once, and the
+   recharge of top even lifts the floating bottom plate by 35 mV. The bottom plate therefore stays
+   near 0.74 V until xground turns on, while the flip-around switch takes the plate xn to the OTA
+   output, which dips to 0.40 V. The extracted wiring on guard (40 fF) and groundgate (24 fF) delays
+   that release by about 170 ps against the schematic. Fix: xdischarge widened from 2 to 5 um, so
+   guard, the gate and groundgate fall sooner and the bottom plate is released before the plate
+   dips. Sizing xreleasep, xground, xgroundearly, xcharge or xopen instead moved this figure by at
+   most 8 mV and raised the forward bias of xcharge's source at the same hold by up to 86 mV. On the
+   frozen core at tt, xmain's worst junction went from 331.0 mV (2 um) to 307.9, 264.1 and 209.0 mV
+   (3, 4 and 5 um) while xcharge stayed at 244 mV, and at ss_cold xprotect's largest drain-source
+   voltage went from 1.004 V to 1.014, 1.018 and 1.026 V. Figures: frozen core at tt and ss_cold,
+   build/dev/switch/runs/c1_tt, v11_tt, v12_tt, v13_tt, v8_ss_cold, v11_ss_cold, v12_ss_cold and
+   v13_ss_cold, and the discarded variants in e1_tt, v6_tt, v7_tt, v9_tt and v10_tt (xground at 6 um
+   was run on the working tree at 10:08 UTC, build/dev/switch/e3_tt). With the clock held low for
+   the first 2 ns, so that Cb is charged before the first track, the unchanged core gave 111.0 mV on
+   xmain (build/dev/switch/runs/basehold_tt), which confirms the cause.
+
+Holdfast pulled below ground by the faster guard
+   Cause: with xdischarge at 5 um, guard falls from vdd to 0.6 V in about 50 ps at hold start and
+   pulls holdfast to -44 mV through the overlap of xsensep and xsensen, so xsensep missed the stress
+   row by 14 mV at the ss_bcs crossing. A 30 fF xguardcap did not help (-12.2 mV), because the fall
+   before xprotect conducts is set by xdischarge. Fix: xholdfastcap, 3.6 um by 3.6 um (20 fF), on
+   holdfast. It gives back about 38 mV of the junction gain above, because holdfast and xgroundearly
+   turn on later. Figures: benches/blocks/sampler_step.sp at ss_bcs (build/dev/switch/crossings2.out
+   with no capacitor at -13.99 mV, t4_ss_bcs, t3_ss_bcs with 10 fF at -0.56 mV, t6_ss_bcs with 20 fF
+   at +4.43 mV), the frozen core at tt (build/dev/switch/runs/v13_tt and c3_tt, 209.0 and 247.7 mV
+   on xmain) and the core bench at tt on the working tree (build/dev/switch/live/c2_tt and c3_tt,
+   185.3 and 222.9 mV).
+
+Input edge in hold pulls the discharged gate below ground
+   Cause: the step bench's input edge 1 ns before track pulls the gate and guard of the n-side
+   switch below ground through their coupling to inn while xdischarge holds them. On the core as
+   first drawn, at ss_hot, the gate dipped to -28.6 mV and left the sampler's devices 1.4 mV of
+   stress margin. Fix: the 5 um xdischarge above holds guard, and through xprotect the gate, harder.
+   The dip is now -16.1 mV and the least stress margin of the sampler's devices at ss_hot is 10.08
+   mV. Figure: core bench at ss_hot on the working tree, build/dev/switch/live/c3_ss_hot.
+
 Benches
 -------
 
