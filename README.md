@@ -2,12 +2,15 @@
 
 mestrack is a differential track-and-hold for the front end of a 10-bit, 40 MS/s pipelined ADC, built
 in IHP SG13G2 with sg13_lv devices only. The input is sampled on 1 pF of cap_cmim per side through two
-constant-Vgs bootstrapped switches, with bottom-plate sampling, and a fully differential PMOS-input
-folded-cascode OTA with switched-capacitor common-mode feedback holds the sample by flipping the same
-capacitors around itself. It runs from 1.08 V to 1.32 V and from -40 C to 125 C without trim.
+constant-Vgs bootstrapped switches, with bottom-plate sampling, and a fully differential two-stage
+OTA (PMOS-input folded-cascode first stage, common-source second stage, Miller compensation) with
+switched-capacitor common-mode feedback holds the sample by flipping the same capacitors around
+itself. It runs from 1.08 V to 1.32 V and from -40 C to 125 C without trim. The sampler (both
+switches, their bootstrap capacitors and the Cs array) is drawn, and every bench simulates its
+extracted netlist.
 
 ```
-            +------------------------ sampler -----------------------+
+            +------------------- sampler (drawn core) ----------------+
  inp --50R--+--[bootswitch]--xp--||Cs 1 pF||--sp--+                  |
  inn --50R--+--[bootswitch]--xn--||Cs 1 pF||--sn--+                  |
             +-------------------------------------|------------------+
@@ -69,7 +72,9 @@ that the row does not name, and "no figure" is a run that printed none.
 ## Use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OpenVAF-compiled models
-(shipped with the PDK), Python 3.11 and the `signoff` command, which is the project's sign-off tool.
+(shipped with the PDK), Magic and netgen for the extraction of the drawn core, Python 3.11 with the
+packages of `requirements.txt` (the klayout module draws the layout) and the `signoff` command,
+which is the project's sign-off tool.
 Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is on
 the list in `signoff/pending`.
 
@@ -82,19 +87,26 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-One bench at one corner while designing:
+`make check` draws the sampler (`make layout`), extracts it (`make extract`), runs the tests and
+the project's own rule check (`make rules`), and then runs `signoff run` on each configuration in
+`signoff/`. One bench at one corner while designing:
 
     make sim BENCH=step CORNER=ss_hot
+
+Longer runs outside CI are make targets: `make crossings` runs each block's shortest deck at the
+crossings of the operating ranges (results in `doc/crossings.rst`), and `make picture` redraws
+`layout/sampler.png` from the GDS.
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file: mestrack (top), clkgen, bootswitch, sampler, holdsw, ota, cmfb, bias |
-| benches/ | the sign-off benches (fft, step, droop, rampup, loop, offset) and their shared next-stage load |
+| benches/ | the sign-off benches (fft, step, droop, rampup, loop, offset, core) and their shared next-stage load |
 | benches/blocks/ | block decks used while sizing, run with `tools/ngrun CORNER DECK` |
-| mestrack/ | gm/ID sweeps, stress monitor, spectrum code and the benches' post scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
-| tests/ | tests of the stress monitor and the spectrum code, with their cases |
+| mestrack/ | gm/ID sweeps, stress monitor, spectrum code, the benches' post scripts and the crossings run |
+| layout/ | the sampler's layout script, its extraction with isolbox devices, the own rule check (LU.b and wide-metal spacing), the layout picture |
+| signoff/ | the sign-off configurations (mestrack, and sampler for the drawn core), the locked limits and the pending list |
+| doc/ | design review, design failures, crossings run |
+| tests/ | tests of the stress monitor, spectrum code, post scripts, extraction, rule check, crossings and loop-bench wiring, with their cases; planted faults in tests/faults/ |
 | tools/ | design-time runners (`ngrun` for a block deck, `benchrun` for a whole-IP bench outside signoff) and the generator of the results table |
