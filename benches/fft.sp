@@ -27,14 +27,10 @@ xload vdd 0 clknext outp outn nextstage
 
 * output stack of the OTA, for the headroom print at the output extremes
 .save all
-+ @n.xdut.xamp.xloadp1.nsg13_lv_pmos[vds] @n.xdut.xamp.xloadp1.nsg13_lv_pmos[vdss]
-+ @n.xdut.xamp.xcasp1.nsg13_lv_pmos[vds] @n.xdut.xamp.xcasp1.nsg13_lv_pmos[vdss]
-+ @n.xdut.xamp.xcanp1.nsg13_lv_nmos[vds] @n.xdut.xamp.xcanp1.nsg13_lv_nmos[vdss]
-+ @n.xdut.xamp.xsinkp1.nsg13_lv_nmos[vds] @n.xdut.xamp.xsinkp1.nsg13_lv_nmos[vdss]
-+ @n.xdut.xamp.xloadn1.nsg13_lv_pmos[vds] @n.xdut.xamp.xloadn1.nsg13_lv_pmos[vdss]
-+ @n.xdut.xamp.xcasn1.nsg13_lv_pmos[vds] @n.xdut.xamp.xcasn1.nsg13_lv_pmos[vdss]
-+ @n.xdut.xamp.xcann1.nsg13_lv_nmos[vds] @n.xdut.xamp.xcann1.nsg13_lv_nmos[vdss]
-+ @n.xdut.xamp.xsinkn1.nsg13_lv_nmos[vds] @n.xdut.xamp.xsinkn1.nsg13_lv_nmos[vdss]
++ @n.xdut.xamp.xsrcp.nsg13_lv_pmos[vds] @n.xdut.xamp.xsrcp.nsg13_lv_pmos[vdss]
++ @n.xdut.xamp.xdrvp.nsg13_lv_nmos[vds] @n.xdut.xamp.xdrvp.nsg13_lv_nmos[vdss]
++ @n.xdut.xamp.xsrcn.nsg13_lv_pmos[vds] @n.xdut.xamp.xsrcn.nsg13_lv_pmos[vdss]
++ @n.xdut.xamp.xdrvn.nsg13_lv_nmos[vds] @n.xdut.xamp.xdrvn.nsg13_lv_nmos[vdss]
 
 .control
 run

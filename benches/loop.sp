@@ -5,11 +5,11 @@ mestrack loop bench: differential and common-mode loop gain in a settled hold
 * mestrack's own wiring, with the loop opened at the OTA inputs (sp, sn) and at cmc for injection
 .subckt loopcut vdd vss clk ibias inp inn outp outn sp sp_amp sn sn_amp cmc cmc_amp
 xclock vdd vss clk p1 p1b p1e p1eb p2 p2b clkgen
-xbias vdd vss ibias vcmi vocm vbp vbpc vbn vbnc vbcm bias
+xbias vdd vss ibias vcmi vocm vcms vbp vbpc vbn vbnc bias
 xsampler vdd vss inp inn xp xn sp sn p1 p1b sampler
 xhold vdd vss xp xn sp sn outp outn vcmi p1 p1b p1e p1eb p2 p2b holdsw
-xamp vdd vss sn_amp sp_amp outp outn cmc_amp vbp vbpc vbn vbnc ota
-xcmfb vdd vss outp outn cmc vocm vbcm p1 p1b p2 p2b cmfb
+xamp vdd vss sn_amp sp_amp outp outn cmc_amp p1 p1b vbp vbpc vbn vbnc ota
+xcmfb vdd vss outp outn cmc vocm vcms vbp vbnc p1e p1eb p1 p1b p2 p2b cmfb
 xwsp sp vss cparasitic c=8f
 xwsn sn vss cparasitic c=8f
 xwxp xp vss cparasitic c=15f
@@ -51,15 +51,20 @@ vinjc cmc_amp cmc dc 0 ac 0
 iinjc 0 cmc_amp dc 0 ac 0
 
 * ties that give .op the settled hold; open above a few hundred hertz
+* The cmfb sensing node floats in hold, so its tie follows the output common mode, shifted as the
+* transient left it; .op then closes the common-mode loop as the sensing capacitors do. 10 Mohm
+* outweighs the leakage of the open sensing switches, and since the tie senses the same common mode,
+* it does not disturb the loop gain at 10 kHz.
 vtiesp tiesp 0 0.35
 vtiesn tiesn 0 0.35
-vtiecmc tiecmc 0 0.3
 rtiesp sp_amp tiesp 1g
 rtiesn sn_amp tiesn 1g
-rtiecmc cmc_amp tiecmc 1g
+bsensecopy sensecopy 0 v = (v(outp) + v(outn))/2 - v(xdut.vocm) + v(xdut.vcms)
+vtiesense tiesense sensecopy dc 0
+rtiesense xdut.xcmfb.sense tiesense 10meg
 
-* cmc and the CMFB capacitors at their typical design values; cmc is a port of loopcut here
-.ic v(cmc)=0.38 v(cmc_amp)=0.38 v(xdut.xcmfb.topp)={vdd/2} v(xdut.xcmfb.topn)={vdd/2} v(xdut.xcmfb.botp)=0.38 v(xdut.xcmfb.botn)=0.38
+* the sensing tie above also closes the common-mode loop for the operating point at the start
+.ic v(xdut.xcmfb.midp)={0.29*vdd} v(xdut.xcmfb.midn)={0.29*vdd}
 
 .tran 50p {5n+cycles*period+100n}
 
@@ -69,64 +74,51 @@ let last = length(time) - 1
 let settled_sp = v(sp_amp)[last]
 let settled_sn = v(sn_amp)[last]
 let settled_cmc = v(cmc_amp)[last]
+let settled_shift = v(xdut.xcmfb.sense)[last] - (v(outp)[last] + v(outn)[last])/2 + v(xdut.vocm)[last] - v(xdut.vcms)[last]
 set target_sp = "$&settled_sp"
 set target_sn = "$&settled_sn"
 set target_cmc = "$&settled_cmc"
 set tie_sp = "$&settled_sp"
 set tie_sn = "$&settled_sn"
-set tie_cmc = "$&settled_cmc"
+set shift = "$&settled_shift"
 alter vtiesp dc = $tie_sp
 alter vtiesn dc = $tie_sn
-alter vtiecmc dc = $tie_cmc
+alter vtiesense dc = $shift
 op
 let miss_sp = v(sp_amp) - $target_sp
 let miss_sn = v(sn_amp) - $target_sn
-let miss_cmc = v(cmc_amp) - $target_cmc
 set last_tie_sp = "$tie_sp"
 set last_tie_sn = "$tie_sn"
-set last_tie_cmc = "$tie_cmc"
 set last_miss_sp = "$&miss_sp"
 set last_miss_sn = "$&miss_sn"
-set last_miss_cmc = "$&miss_cmc"
 let next_sp = $tie_sp - miss_sp
 let next_sn = $tie_sn - miss_sn
-let next_cmc = $tie_cmc - miss_cmc
 set tie_sp = "$&next_sp"
 set tie_sn = "$&next_sn"
-set tie_cmc = "$&next_cmc"
 
 * leakage into these nodes flows through the ties at DC (at ff_hot an off bottom-plate switch is a few
 * hundred kilohms), so each tie is moved by secant steps until its node sits where the transient left it
 repeat 8
 alter vtiesp dc = $tie_sp
 alter vtiesn dc = $tie_sn
-alter vtiecmc dc = $tie_cmc
 op
 let miss_sp = v(sp_amp) - $target_sp
 let miss_sn = v(sn_amp) - $target_sn
-let miss_cmc = v(cmc_amp) - $target_cmc
 let step_sp = $tie_sp - $last_tie_sp
 let step_sn = $tie_sn - $last_tie_sn
-let step_cmc = $tie_cmc - $last_tie_cmc
 let change_sp = miss_sp - $last_miss_sp
 let change_sn = miss_sn - $last_miss_sn
-let change_cmc = miss_cmc - $last_miss_cmc
 let next_sp = $tie_sp - miss_sp * step_sp / (change_sp + 1e-15 * (abs(change_sp) lt 1e-15))
 let next_sn = $tie_sn - miss_sn * step_sn / (change_sn + 1e-15 * (abs(change_sn) lt 1e-15))
-let next_cmc = $tie_cmc - miss_cmc * step_cmc / (change_cmc + 1e-15 * (abs(change_cmc) lt 1e-15))
 set last_tie_sp = "$tie_sp"
 set last_tie_sn = "$tie_sn"
-set last_tie_cmc = "$tie_cmc"
 set last_miss_sp = "$&miss_sp"
 set last_miss_sn = "$&miss_sn"
-set last_miss_cmc = "$&miss_cmc"
 set tie_sp = "$&next_sp"
 set tie_sn = "$&next_sn"
-set tie_cmc = "$&next_cmc"
 end
 alter vtiesp dc = $tie_sp
 alter vtiesn dc = $tie_sn
-alter vtiecmc dc = $tie_cmc
 op
 let common_error = (v(outp) + v(outn))/2 - v(xdut.vocm)
 let differential_output = v(outp) - v(outn)
@@ -151,30 +143,42 @@ let ti_dm = return_dm/(1 - return_dm)
 let t_dm = ({$voltage_plot}.tv_dm*ti_dm - 1)/({$voltage_plot}.tv_dm + ti_dm + 2)
 let gain_dm = abs(t_dm)
 let phase_dm = 180 + 180/pi*cph(t_dm)
+let phase_dm = phase_dm - 360*floor(phase_dm/360)
+let loop_gain_dm_db = db(gain_dm[0])
+let loop_phase_dm_deg = phase_dm[0]
+print loop_gain_dm_db loop_phase_dm_deg
+if abs(loop_phase_dm_deg - 180) lt 90
 meas ac ugf_dm_hz when gain_dm=1 fall=1
 meas ac pm_dm_deg find phase_dm when gain_dm=1 fall=1
-let loop_gain_dm_db = db(gain_dm[0])
-print loop_gain_dm_db
+else
+echo "loop: the differential loop is not negative feedback at 10 kHz, so no phase margin is printed"
+end
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 
-* common-mode loop
+* common-mode loop, from 1 Hz so that its sign is read below the lag of the error amplifier
 alter @vinjc[acmag] = 1
-ac dec 20 10k 10g
+ac dec 20 1 10g
 let tv_cm = -v(cmc)/v(cmc_amp)
 set voltage_plot = $curplot
 alter @vinjc[acmag] = 0
 alter @iinjc[acmag] = 1
-ac dec 20 10k 10g
+ac dec 20 1 10g
 let return_cm = i(vinjc)
 let ti_cm = return_cm/(1 - return_cm)
 let t_cm = ({$voltage_plot}.tv_cm*ti_cm - 1)/({$voltage_plot}.tv_cm + ti_cm + 2)
 let gain_cm = abs(t_cm)
 let phase_cm = 180 + 180/pi*cph(t_cm)
+let phase_cm = phase_cm - 360*floor(phase_cm/360)
+let loop_gain_cm_db = db(gain_cm[0])
+let loop_phase_cm_deg = phase_cm[0]
+print loop_gain_cm_db loop_phase_cm_deg
+if abs(loop_phase_cm_deg - 180) lt 90
 meas ac ugf_cm_hz when gain_cm=1 fall=1
 meas ac pm_cm_deg find phase_cm when gain_cm=1 fall=1
-let loop_gain_cm_db = db(gain_cm[0])
-print loop_gain_cm_db
+else
+echo "loop: the common-mode loop is not negative feedback at 1 Hz, so no phase margin is printed"
+end
 
 else
 echo "loop: output common mode is off vocm by more than 20 mV in the tied operating point, so no phase margin is printed"

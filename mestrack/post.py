@@ -56,7 +56,7 @@ class Run:
         return -average * self.vdd
 
 
-OUTPUT_STACK = ("xloadp1", "xcasp1", "xcanp1", "xsinkp1", "xloadn1", "xcasn1", "xcann1", "xsinkn1")
+OUTPUT_STACK = ("xsrcp", "xdrvp", "xsrcn", "xdrvn")
 
 
 def fft_window(common, earliest=FFT_SETTLING_HOLDS):
@@ -78,7 +78,7 @@ def headroom(run, reads):
     for label, index in (("high", int(numpy.argmax(output))), ("low", int(numpy.argmin(output)))):
         parts = []
         for device in OUTPUT_STACK:
-            kind = "pmos" if device.startswith(("xload", "xcas")) else "nmos"
+            kind = "pmos" if device.startswith("xsrc") else "nmos"
             base = f"@n.xdut.xamp.{device}.nsg13_lv_{kind}"
             try:
                 vds = run.at(f"{base}[vds]", reads[index])

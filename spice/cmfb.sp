@@ -1,32 +1,54 @@
-.subckt cmfb vdd vss outp outn cmc vocm vbcm p1 p1b p2 p2b
+.subckt cmfb vdd vss outp outn cmc vocm vcms vbp vbnc p1e p1eb p1 p1b p2 p2b
 
 * sensing capacitors
-xcsp outp cmc cap_cmim w=16.33u l=16.33u  ; 0.4 pF, about 0.8 of the cmc gate load, so the common mode settles within 2 mV of vocm in a hold
-xcsn outn cmc cap_cmim w=16.33u l=16.33u
+xcsp outp sense cap_cmim w=16.33u l=16.33u  ; 0.4 pF, so a femtocoulomb left on sense moves the common mode by under 1.5 mV
+xcsn outn sense cap_cmim w=16.33u l=16.33u
 
-* refresh capacitors
-xcrp topp botp cap_cmim w=16.33u l=16.33u  ; 0.4 pF, equal to the sensing capacitor
+* refresh capacitors, charged to vocm less vcms
+xcrp topp botp cap_cmim w=16.33u l=16.33u  ; 0.4 pF, half the sensing capacitance, so the common mode recovers from a start-up upset within a few periods
 xcrn topn botn cap_cmim w=16.33u l=16.33u
 
 * share in track
-xsop outp p1 topp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; transmission gate, wide enough that Cr follows the outputs in a track at ss_cold
-xsopp outp p1b topp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xson outn p1 topn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsonp outn p1b topn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xscp cmc p1 botp cmc sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; bulk on cmc in its own p-well, since at ss_cold the body effect leaves the switch almost off
-xscn cmc p1 botn cmc sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The bottom plates are let go first at the end of either phase, so the wide gates on the top plates
+* leave no charge on Cr or sense. Those gates must be wide because at ss_cold neither device of a
+* gate at mid-rail is far above threshold.
+xsop outp p1 topp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xsopp outp p1b topp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xson outn p1 topn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xsonp outn p1b topn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xssp sense p1e botp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; on p1e, which falls before p1
+xssn sense p1e botn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xssdummy sense p1eb sense vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; takes back most of what xssp and xssn leave on sense; a half-size dummy overshoots by 1.8 mV
 
 * refresh in hold
-xsrp vocm p2 topp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsrpp vocm p2b topp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsrn vocm p2 topn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsrnp vocm p2b topn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsbp vbcm p2 botp vbcm sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xscp, bulk on vbcm
-xsbn vbcm p2 botn vbcm sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsharewell cmc vdd vss isolbox w=4u l=4u  ; p-well of xscp and xscn
-xrefreshwell vbcm vdd vss isolbox w=4u l=4u  ; p-well of xsbp and xsbn
+xsrp vocm p2 topp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xsrpp vocm p2b topp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xsrn vocm p2 topn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xsrnp vocm p2b topn vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xsbp vcms p2 midp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbep midp p1eb botp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; p1eb falls as track begins, before p2 does
+xsbn vcms p2 midn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsben midn p1eb botn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbdummyp botp p1e botp vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; as xssdummy, for what xsbep leaves on Cr
+xsbdummyn botn p1e botn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+
+* error amplifier
+xetail etail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u  ; four load units, 80 uA
+xesense cmc sense etail etail sg13_lv_pmos w=20u l=0.2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  ; gm/id 16
+xeref erd vcms etail etail sg13_lv_pmos w=20u l=0.2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xecref erd vbnc erm vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; cascodes hold both mirror halves at the fold-node vds of the ota shares
+xemref erm erd vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; share fingers, so the two ota shares per side copy half its 40 uA
+xecout cmc vbnc eom vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xemout eom erd vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* lag-lead load on cmc
+* The dc gain of 26 to 28 dB divides the static common-mode error, while above 4 MHz the 4 kohm leg
+* leaves a gain near 2.5 with a light cmc node, so the common-mode loop keeps its phase margin.
+xrlag cmc lag vss rppd w=0.5u l=7.7u b=0  ; 4 kohm
+xclag lag vss cap_cmim w=81.6u l=81.6u  ; 10 pF, which the error amplifier charges within a few periods after power-up
 
 * wire estimates
-xwc cmc vss cparasitic c=10f  ; wire estimate
+xwsense sense vss cparasitic c=5f
+xwcmc cmc vss cparasitic c=10f
 
 .ends cmfb

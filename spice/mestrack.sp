@@ -1,11 +1,11 @@
 .subckt mestrack vdd vss clk ibias inp inn outp outn
 
 xclock vdd vss clk p1 p1b p1e p1eb p2 p2b clkgen
-xbias vdd vss ibias vcmi vocm vbp vbpc vbn vbnc vbcm bias
+xbias vdd vss ibias vcmi vocm vcms vbp vbpc vbn vbnc bias
 xsampler vdd vss inp inn xp xn sp sn p1 p1b sampler
 xhold vdd vss xp xn sp sn outp outn vcmi p1 p1b p1e p1eb p2 p2b holdsw
-xamp vdd vss sn sp outp outn cmc vbp vbpc vbn vbnc ota
-xcmfb vdd vss outp outn cmc vocm vbcm p1 p1b p2 p2b cmfb
+xamp vdd vss sn sp outp outn cmc p1 p1b vbp vbpc vbn vbnc ota
+xcmfb vdd vss outp outn cmc vocm vcms vbp vbnc p1e p1eb p1 p1b p2 p2b cmfb
 
 * wire estimates between blocks
 xwsp sp vss cparasitic c=8f

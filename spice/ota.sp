@@ -1,102 +1,108 @@
-.subckt ota vdd vss inp inn outp outn cmc vbp vbpc vbn vbnc
+.subckt ota vdd vss inp inn outp outn cmc p1 p1b vbp vbpc vbn vbnc
 
 * tail
-xtail1 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; 320 um for 400 uA, same unit as the loads
-xtail2 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail3 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail4 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail5 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail6 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail7 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail8 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail9 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail10 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail11 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail12 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail13 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail14 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail15 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xtail16 tail vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xtail1 tail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u  ; eight load units, 160 uA, so each miller capacitor slews at 80 uA
+xtail2 tail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 
 * input pair, abba order
-xinp1 foldn inp tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; gm/id 15 at tt, bulk on tail for headroom
-xinn1 foldp inn tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinn2 foldp inn tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinp2 foldn inp tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinp3 foldn inp tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinn3 foldp inn tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinn4 foldp inn tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinp4 foldn inp tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinp5 foldn inp tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinn5 foldp inn tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinn6 foldp inn tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinp6 foldn inp tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinp7 foldn inp tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinn7 foldp inn tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinn8 foldp inn tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xinp8 foldn inp tail tail sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xinp1 foldp inp tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; 80 uA a side at gm/id 16 (tt), so vsg stays under 0.57 V at ss_cold; bulk on tail
+xinn1 foldn inn tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinn2 foldn inn tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinp2 foldp inp tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinp3 foldp inp tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinn3 foldn inn tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinn4 foldn inn tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinp4 foldp inp tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinp5 foldp inp tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinn5 foldn inn tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinn6 foldn inn tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinp6 foldp inp tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinp7 foldp inp tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinn7 foldn inn tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinn8 foldn inn tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xinp8 foldp inp tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * pmos loads, abba order
-xloadp1 topp vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; 200 uA per side, same unit as tail
-xloadn1 topn vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadn2 topn vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadp2 topp vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadp3 topp vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadn3 topn vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadn4 topn vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadp4 topp vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadp5 topp vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadn5 topn vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadn6 topn vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadp6 topp vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadp7 topp vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadn7 topn vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadn8 topn vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xloadp8 topp vbp vdd vdd sg13_lv_pmos w=20u l=0.35u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xloadp1 topp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; half load unit, 80 uA a side, so the cascode stays on with the whole tail in one fold node
+xloadn1 topn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadn2 topn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadp2 topp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadp3 topp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadn3 topn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadn4 topn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadp4 topp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadp5 topp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadn5 topn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadn6 topn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadp6 topp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadp7 topp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadn7 topn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadn8 topn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xloadp8 topp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * pmos cascodes
-xcasp1 outp vbpc topp vdd sg13_lv_pmos w=40u l=0.25u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; gm/id 16, L 0.25 for output resistance
-xcasp2 outp vbpc topp vdd sg13_lv_pmos w=40u l=0.25u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xcasp3 outp vbpc topp vdd sg13_lv_pmos w=40u l=0.25u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xcasp4 outp vbpc topp vdd sg13_lv_pmos w=40u l=0.25u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xcasn1 outn vbpc topn vdd sg13_lv_pmos w=40u l=0.25u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xcasn2 outn vbpc topn vdd sg13_lv_pmos w=40u l=0.25u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xcasn3 outn vbpc topn vdd sg13_lv_pmos w=40u l=0.25u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xcasn4 outn vbpc topn vdd sg13_lv_pmos w=40u l=0.25u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xcasp firstp vbpc topp vdd sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; four times the bias cascode, gm/id 13 at tt
+xcasn firstn vbpc topn vdd sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * nmos cascodes
-xcanp1 outp vbnc foldp vss sg13_lv_nmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; gm/id 16, folding pole near 1 GHz
-xcanp2 outp vbnc foldp vss sg13_lv_nmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xcanp3 outp vbnc foldp vss sg13_lv_nmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xcanp4 outp vbnc foldp vss sg13_lv_nmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xcann1 outn vbnc foldn vss sg13_lv_nmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xcann2 outn vbnc foldn vss sg13_lv_nmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xcann3 outn vbnc foldn vss sg13_lv_nmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xcann4 outn vbnc foldn vss sg13_lv_nmos w=16u l=0.35u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xcanp firstp vbnc foldp vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; four times the bias cascode, L 0.5 for gm/gds 22 at ss_hot
+xcann firstn vbnc foldn vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
-* nmos sinks, abba order, odd units on cmc
-xsinkp1 foldp cmc vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u  ; 400 uA per side, half the current under cmfb control
-xsinkn1 foldn cmc vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkn2 foldn vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkp2 foldp vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkp3 foldp cmc vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkn3 foldn cmc vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkn4 foldn vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkp4 foldp vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkp5 foldp cmc vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkn5 foldn cmc vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkn6 foldn vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkp6 foldp vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkp7 foldp cmc vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkn7 foldn cmc vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkn8 foldn vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xsinkp8 foldp vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* sinks on vbn, abba order
+xsinkp1 foldp vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u  ; 140 uA a side in 3.5 um fingers, long for matching
+xsinkn1 foldn vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkn2 foldn vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkp2 foldp vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkp3 foldp vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkn3 foldn vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkn4 foldn vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkp4 foldp vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkp5 foldp vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkn5 foldn vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkn6 foldn vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkp6 foldp vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkp7 foldp vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkn7 foldn vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkn8 foldn vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+xsinkp8 foldp vbn vss vss sg13_lv_nmos w=7u l=1u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+
+* sinks on cmc
+xsharep1 foldp cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; short for a light cmc node, 20 uA a side when cmc sits on the cmfb mirror
+xsharen1 foldn cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsharen2 foldn cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsharep2 foldp cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* hold-phase sinks
+* In hold the summing nodes sit about 80 mV below vcmi, and the longer tail vsd adds about 1 uA a side.
+* These sinks take that back in hold only, so cmc needs the same value in both phases.
+xholdsinkp holdp vbn vss vss sg13_lv_nmos w=0.42u l=1u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+xholdgatep foldp p1b holdp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xholdsinkn holdn vbn vss vss sg13_lv_nmos w=0.42u l=1u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+xholdgaten foldn p1b holdn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* first-stage outputs tied in track
+xtien firstp p1 firstn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtiep firstp p1b firstn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* output stage
+xdrvp outp firstp vss vss sg13_lv_nmos w=48u l=0.2u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u  ; 550 uA, gm/id 10 at ss_hot for the second pole
+xdrvn outn firstn vss vss sg13_lv_nmos w=48u l=0.2u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xsrcp outp vbp vdd vdd sg13_lv_pmos w=220u l=0.5u ng=110 as=42.4p ad=41.8p ps=266.4u pd=261.8u  ; 27.5 load units, so the pull-up outruns the 80 uA that the first stage puts into Cc
+xsrcn outn vbp vdd vdd sg13_lv_pmos w=220u l=0.5u ng=110 as=42.4p ad=41.8p ps=266.4u pd=261.8u
+
+* miller compensation
+xccp outp millerp cap_cmim w=18.2u l=18.2u  ; 0.5 pF
+xccn outn millern cap_cmim w=18.2u l=18.2u
+xrzp millerp firstp vss rppd w=1u l=4.6u b=0  ; 1.2 kohm puts the zero in the left half plane
+xrzn millern firstn vss rppd w=1u l=4.6u b=0
 
 * wire estimates
-xwop outp vss cparasitic c=20f  ; wire estimate
-xwon outn vss cparasitic c=20f  ; wire estimate
-xwfp foldp vss cparasitic c=10f  ; wire estimate
-xwfn foldn vss cparasitic c=10f  ; wire estimate
-xwt tail vss cparasitic c=10f  ; wire estimate
+xwoutp outp vss cparasitic c=20f
+xwoutn outn vss cparasitic c=20f
+xwfirstp firstp vss cparasitic c=10f
+xwfirstn firstn vss cparasitic c=10f
+xwfoldp foldp vss cparasitic c=10f
+xwfoldn foldn vss cparasitic c=10f
+xwtail tail vss cparasitic c=10f
 
 .ends ota
