@@ -280,6 +280,20 @@ Input edge in hold pulls the discharged gate below ground
 Benches
 -------
 
+Step bench read before the common mode had settled
+   Cause: the step bench ran four plain periods before hold a and did not look at the output common
+   mode, so a settling figure could include a common-mode loop still on its way from its start. On
+   the single-stage OTA and its CMFB the held common mode after twelve periods was still -2.26 mV at
+   ff_hot and 41.7 mV at ss_cold (step bench on commit 617c2c5 with the new deck). Fix: twelve plain
+   periods, and the step post script gives no figure when a hold's common mode at its 10 ns read is
+   more than 2 mV from vocm.
+
+Common mode moved by the stretched hold
+   Cause: with the CMFB of the first cut, which refreshed only in track, the held common mode at tt
+   moved from +1.1 mV to -1.6 mV over the 160 ns of hold a and read +2.26 mV at hold b after a
+   single track, outside the 2 mV window (step bench at tt, commit 617c2c5). Fix: the finite-gain
+   CMFB of the two-stage design, described below.
+
 Loop bench operating point at a rail
    Cause: gate and switch leakage into the summing nodes and cmc flows through the 1 Gohm ties at
    DC, which moved sp by 34 mV at tt, and the open-loop OTA drove both outputs to 1.11 V. At ff_hot
@@ -353,3 +367,146 @@ vbcm (0.31 V at ff_hot) instead of near vocm, so its fold node is 22 mV below th
 the step of cmc between track and hold (3.8 to 7 mV, mostly bias-line ripple), which the sink gate
 charge carries onto Cs. A replica whose output sits at vocm without a second high-impedance node
 is the next step.
+
+Two-stage OTA, CMFB and bias
+----------------------------
+
+The entries below name the block decks and run folders (under build/dev/amp, not kept) of the
+design runs of the two-stage amplifier.
+
+Open-loop deck pinned at a rail
+   Cause: the dc common-mode servo of the OTA gain deck had no limit, so .op found a solution with cmc at
+   -119 V, where gate leakage held every fold node at ground and both outputs at vdd. Fix: the servo is
+   clamped to 0.1 V to 0.8 V and the deck gives .nodeset values for the outputs and cmc
+   (benches/blocks/ota_gain.sp, every corner).
+
+Sink currents below their ratio
+   Cause: the first sinks were single fingers of 3.04 um against a 6.4 um reference, and they carried
+   7.7 uA where the ratio promised 9.5 uA, so the common-mode loop ran its error amplifier into its
+   rail and the loop deck at tt held the outputs 82 mV below vocm (benches/blocks/ota_loop.sp, tt).
+   Fix: every current source is built from fingers of its reference (4 um nmos sinks, 2 um pmos loads)
+   at the reference's own vds, set by the cascodes.
+
+Common-mode error with a diode-loaded error amplifier
+   Cause: a pmos pair into diode loads gave a sensing-to-cmc gain of 1.0 to 1.4, so a few microamperes
+   of mismatch between the first-stage currents left the loop deck's common mode 13 mV (tt), 40 mV
+   (ss_hot) and 26 mV (ff_hot) from vocm (benches/blocks/ota_loop.sp). Fix: a five-transistor error
+   amplifier with a cascoded nmos mirror, 26 to 28 dB at dc, and a lag-lead load (4 kohm in series
+   with a lag capacitor) that leaves about 2.5 above 4 MHz. The static error dropped below 1 mV.
+
+Common-mode phase margin short at ff_hot
+   Cause: with 1 um long shares on cmc the error amplifier's output pole sat near 0.3 GHz and pm_cm
+   in the loop deck was 52.4 deg at ff_hot. Fix: shares and error-amplifier mirror at L = 0.5 um,
+   a lighter cmc node, twice the error-amplifier current, 66 to 69 deg in the same deck.
+
+Outputs at a rail at the start of every transient deck
+   Cause: the .ic on cmc forced an open node of a loop with about 70 dB of common-mode gain, so the
+   operating point put both outputs at 30 mV and the sensing capacitor charged to the wrong level.
+   The held common mode started 190 mV low and took 25 periods to reach 2 mV
+   (benches/blocks/cm_settle.sp, tt). Fix: the decks start the outputs and the CMFB capacitors
+   with .ic and leave cmc and the lag capacitor to the operating point. The common mode now settles
+   within four periods at tt, ss_hot and ff_hot.
+
+Summing-node reference steps between track and hold
+   Cause: vcmi, now fed by a 25 uA divider, steps by 30 mV between track and hold because of the
+   bottom-plate switches, and a 50 kohm, 1 pF copy still moved 2 mV within a hold, which the CMFB
+   saw as common-mode error (cm_settle.sp, tt). Fix: the error amplifier and the refresh take vcmi
+   through 200 kohm and 2 pF. The sensing network stores vocm less that copy and compares it with the
+   same copy, so its slow drift after a supply step does not reach the output.
+
+Track and hold need different cmc
+   Cause: the summing nodes sit about 80 mV lower in hold than in track (bottom-plate charge), so the
+   tail's vsd is longer and gives 0.8 uA more per side at tt. The lag capacitor averages both phases,
+   and the hold was left 1.6 mV low (cm_settle.sp, tt). Longer tails (1 um, 2 um) made it worse, and a
+   separate lag capacitor per phase integrated the start-of-hold transient instead. Fix: a hold-only
+   sink of 0.8 uA per side in the OTA, switched by p1b.
+
+CMFB gates at mid-rail off at ss_cold
+   Cause: at 1.08 V and -40 C an nmos or pmos gate at vocm has less than its threshold of drive, so the
+   refresh capacitor never reached vocm within a hold and the top-plate gates, opening before the
+   bottom ones, left their charge on it (Cr 4.7 mV from its target, cm_settle.sp, ss_cold). A refresh
+   to vdd and 0.79 vdd, where pmos gates conduct, moved the plates by 0.54 V every period and left
+   4.6 mV on the sensing capacitor, so it was not kept. Fix: the bottom plates are let go first at the
+   end of both phases (the sensing switch on p1e, the refresh switch in series with a p1eb gate), so
+   the top-plate gates can be wide (8 um and 16 um) without leaving charge, and Cr is 0.2 pF.
+
+Charge from the bottom-plate switches
+   Cause: with bottom-first switching the remaining error came from the two small bottom switches,
+   2.3 to 4.8 mV across corners on the sensing capacitor (cm_settle.sp). Fix: dummy switches of
+   0.33 um on the sensing node and on each refresh bottom plate, driven by the complementary phase. A
+   half-size dummy overshot by 1.8 mV at every corner, and 0.33 um leaves -0.2 to +0.5 mV.
+
+Loop bench tie on an actively driven cmc
+   Cause: cmc is now the error amplifier's output, so a 1 Gohm tie could not hold it, and the tied
+   operating point put the outputs at a rail (loop bench, tt). A tie on the floating sensing node alone
+   left the common-mode loop open at dc. Fix: the sensing node is tied through 10 Mohm to a copy of
+   the output common mode shifted as the transient left it, so .op closes the loop as the sensing
+   capacitors do. The common-mode sweep starts at 1 Hz, where its sign is read, and the phase is
+   wrapped into 0 to 360 deg, because the lag-lead takes the common-mode phase past -180 deg between
+   10 kHz and 1 MHz while the loop gain is still high.
+
+First-hold samples in the fft window
+   Cause: the fft post script opens its window at the first sample from which the held common mode
+   stays within 2 mV. With the common-mode loop now settled from the start, that is sample 0 at
+   ss_hot, the first hold after the .ic start, which is 20 mV off and gives 56.2 dBc (fft bench, ss_hot,
+   build/dev/amp/sig_fft_ss_hot). The same run gives 70.8 dBc from sample 1 or sample 20. Fix: the fft
+   post script opens its window only after the 20 settling holds of the deck.
+
+Slewing held up by a cut-off cascode
+   Cause: with 40 uA in each cascode branch and 120 uA of tail, the whole tail in one fold node cut
+   the nmos cascode off, the fold node rose by 0.2 V and the output slewed at about 70 mV/ns, so the
+   step bench at ss_hot missed by 0.61 mV with a 16 mV overshoot at 7 ns. A 0.4 pF Miller capacitor
+   made it 0.94 mV and took pm_dm at ff_hot to 57 deg, so it was not kept. Fix: 160 uA of tail,
+   80 uA per cascode branch (the branch must carry at least half the tail), and 450 uA per output
+   stage, so the pull-up outruns the 80 uA that the first stage puts into Cc. The step bench gives
+   0.010 mV at ss_hot and 0.009 mV at tt.
+
+Outputs crashing at the start of every transient deck
+   Cause: .ic on the outputs with cmc left free still started the OTA from an operating point whose
+   first stage sat at a rail, so the outputs fell to 40 mV within 0.1 ns and pulled the sensing node
+   to -0.2 V (xssn at 1.40 V gate-source, step bench, tt). Fix: benches/lib/start.sp ties the sensing
+   node to the output common mode less vocm plus the sensing level for the operating point only,
+   through a switch that opens 10 ps into the transient, so .op closes the common-mode loop and every
+   node starts where the loop holds it.
+
+Sensing level shared with the summing nodes
+   Cause: the filtered copy of vcmi still carried part of the 30 mV track-to-hold step (about 0.4 mV
+   with 100 kohm and 1 pF, step bench at ff_hot +3.7 mV), and with 200 kohm and 2 pF it lagged a
+   supply ramp by 70 mV, which the refresh stored as extra shift. Fix: the bias block gives the CMFB its
+   own level, vcms, from a copy of the vcmi divider with 5 pF, which no bottom-plate switch touches
+   and which follows a ramp as slowly as vocm.
+
+Isolated wells of the CMFB switches forward biased at power-up
+   Cause: during the supply ramp the refresh plates swing below the wells that carried the switches'
+   bulks (sense and the sensing level), 0.43 V to 0.59 V forward (rampup, ss_hot and ss_cold). At
+   0.31 V the body effect adds only 25 mV of threshold at ss_cold (gm/ID threshold table), so the
+   switches sit on the substrate now and the isolated wells are gone.
+
+Common mode slow to recover after power-up
+   Cause: with Cr at 0.2 pF against 0.8 pF of sensing capacitance, a start-up upset of the sensing
+   charge decays by only 20 % per period, and the held common mode was 23.5 mV from vdd/2 at 1.2 us
+   (rampup, ss_cold). With the mid-rail gates at 8 um and 16 um (9.7 kohm at ss_cold), Cr of 0.4 pF is
+   refreshed within a phase, so Cr is 0.4 pF and the lag capacitor 10 pF. rampup gives 15.0 mV (ss_hot)
+   and 18.8 mV (ss_cold).
+
+Attempts on the held common mode, two-stage design
+--------------------------------------------------
+
+The fft window and the step bench's check ask the held common mode to stay within 2 mV of vocm at
+the 10 ns read. Figures are the last 20 reads of benches/blocks/cm_settle.sp (fft stimulus) and the
+two reads of the step bench, each at the corner named.
+
+1. Single lag capacitor, wide sensing switches, mid-rail refresh (build/dev/amp/cmsi_*): tt -1.4 to
+   -2.2 mV, ss_hot -1.5 to -2.7 mV, ss_cold +0.7 to -2.4 mV, ff_hot +0.6 to +1.4 mV. The hold needs
+   3.7 mV more on cmc than track at tt (the tail's current rises by 1 uA a side with the 70 to 80 mV
+   lower summing nodes), and the lag capacitor averages both phases. Not kept.
+2. One lag capacitor per phase, switched by p1 and p2 (cmsj_*): tt -1.4 to -2.0 mV, ss_hot -0.7 to
+   -1.9 mV, ss_cold -0.8 to -2.2 mV, ff_hot +2.4 to +3.5 mV. The hold capacitor integrates the
+   start-of-hold transient as well, and the switch in series with the 4 kohm leg lowered pm_cm at
+   ss_cold to 53.5 deg in the OTA loop deck. Not kept.
+3. Bottom-plate-first switching of the CMFB (p1e, p1eb), 0.2 pF refresh, 0.25 um dummies, a 0.5 um
+   hold-only sink per side and 450 uA output stages (the design as it stands): cm_settle reads at
+   ss_cold -1.3 to -1.6 mV and at ff_hot +0.4 to +2.0 mV with a 0.6 um hold sink; step bench reads
+   at tt -0.5 and -1.3 mV, at ss_hot +2.4 and +1.8 mV with a 0.6 um hold sink. The remaining spread
+   is set by the start-of-hold transient at ss_hot, where the common-mode loop crosses at 70 MHz,
+   against 180 MHz at ss_cold.
