@@ -133,19 +133,19 @@ the sign-off run of commit 54d14ee that the README's table comes from.
        hold sits 17 mV from vbn, so the held common mode missed vocm by 16.5 mV and the fft window
        never opened.
      - high
-     - The refresh level comes from a quarter-scale replica of one OTA half, and vocm has its own
-       divider away from the vcmi kicks.
+     - The refresh level came from a quarter-scale replica of one OTA half, and vocm got its own
+       divider away from the vcmi kicks. The two-stage design replaced the replica with a
+       finite-gain error amplifier (T1, T2), which divides this error by its gain.
      - function and sfdr rows through the fft window, all corners
    * - D2
      - fft and step at ss_cold. The CMFB switches on cmc (0.45 V) and the transmission gates at
        mid-rail are almost off at 1.08 V and -40 C, so the common mode takes more than 80 periods to
        settle from the typical cmc of the benches' initial condition (0.38 V against 0.45 V).
      - high
-     - Bulk-tied CMFB switches in isolated p-wells and wider gates shorten it, and the clock change
-       of D6 keeps the first holds within the stress limit. From a real power-up (rampup) the common
-       mode settles within 3.8 mV, but the fft window, settling and the loop bench at ss_cold are
-       still open.
-     - function, sfdr, settling, pm_dm and pm_cm at ss_cold, listed as open
+     - The CMFB of the two-stage design releases its bottom plates first, so its mid-rail gates can
+       be wide (8 um and 16 um) without leaving charge, and its refresh capacitor is refreshed within
+       a phase at ss_cold. The clock change of D6 keeps the first holds within the stress limit.
+     - function, sfdr, settling, pm_dm and pm_cm at ss_cold
    * - D3
      - Every corner. The bottom-plate switch charge drops the summing nodes by 44 to 69 mV in hold,
        which moves the tail current, and the sink gate charge on cmc then shifts the held common mode
@@ -167,8 +167,9 @@ the sign-off run of commit 54d14ee that the README's table comes from.
        even in weak inversion, so the two devices between an output extreme and a rail cannot both
        keep the 40 mV margin of R7, and the NMOS gm/gds of 13 to 16 caps the gain near 38 dB.
      - high
-     - None in the single-stage OTA after three attempts. A two-stage OTA is the next step.
-     - startup and settling, listed as open
+     - None in the single-stage OTA after three attempts. The plan moved to a two-stage OTA (T3),
+       whose output devices each keep one saturation voltage to their rail.
+     - startup and settling, all corners, and the headroom print of the fft bench
    * - D6
      - Track start at every corner. The flip-around gates released a plate held at the top of the
        range while sp still floated, and p1e and p1 then added their own kicks, so the plate rose
