@@ -41,6 +41,18 @@ xemref erm erd vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u
 xecout cmc vbnc eom vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xemout eom erd vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
+* start-up clamp
+* While sense is above about half the supply, the lag capacitor is tied to the mirror gate. Before the
+* amplifier's input pair conducts, the outputs sit at the supply and the error amplifier would otherwise
+* hold cmc and the lag capacitor at ground, so the outputs would crash to ground as the loop wakes and
+* the refresh charge would take the sensing switches' sources below ground.
+xwakepn wakeb sense vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long and weak, trips near half the supply
+xwakepp wakeb sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; short, so sense couples little onto wakeb
+xcwake wakeb vdd cap_cmim w=3u l=3u  ; holds wakeb at the supply against the clock kicks on sense
+xwaken wake wakeb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xwakep wake wakeb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclamp lag wake erd vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; holds the lag capacitor just below erd, on lag because cmc must stay light
+
 * lag-lead load on cmc
 * The dc gain of 26 to 28 dB divides the static common-mode error, while above 4 MHz the 4 kohm leg
 * leaves a gain near 2.5 with a light cmc node, so the common-mode loop keeps its phase margin.
