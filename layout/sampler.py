@@ -263,7 +263,7 @@ def draw_switch(drawing):
         (1.0, 0.13, 1, "pgate", "p1", "vdd"),  # xopen
         (1.0, 0.13, 1, "guard", "p1b", "vdd"),  # xguard
         (2.0, 0.13, 1, "groundgate", "guard", "vdd"),  # xreleasep
-        (2.0, 0.13, 1, "holdfast", "guard", "vdd"),  # xsensep
+        (2.0, 0.2, 1, "holdfast", "guard", "vdd"),  # xsensep
     ], "vdd")
     x += 1.0
     switch.substrate_tap(x, "a")

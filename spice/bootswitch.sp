@@ -43,7 +43,7 @@ xgroundlatecap groundlate vss cap_cmim w=4.5u l=4.5u ; 30 fF
 * both plates of the uncharged Cb near vdd/2, inside the junction window of xmain and xcharge.
 xbleedlow bottom vss vss rppd w=0.5u l=384u b=0 ; 200 kohm, at most 3 uA from the input in track
 xbleedhigh vdd bottom vss rppd w=0.5u l=384u b=0 ; 200 kohm, 6 uA into xground in hold
-xsensep holdfast guard vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same trip as xreleasep, light load
+xsensep holdfast guard vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; L 0.2 for a lower threshold than xcharge, so holdfast rises first during power-up
 xsensen holdfast guard vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter on guard
 xholdfastcap holdfast vss cap_cmim w=3.6u l=3.6u ; 20 fF, so the fast fall of guard at hold start cannot pull holdfast below ground through the overlap of xsensep and xsensen
 xgroundearly bottom holdfast vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; L 1 for a 0.35 V threshold, sinks xcharge at 0.55 V yet slower than xground at full supply
