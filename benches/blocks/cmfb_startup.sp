@@ -14,8 +14,8 @@ xota vdd 0 sn sp outp outn cmc p1 p1b vbp vbpc vbn vbnc ota
 xcmfb vdd 0 outp outn cmc vocm vcms vbp vbnc p1 p1b p1 p1b p2 p2b cmfb
 
 * phases from bench inverters so that they follow the supply
-vclk1 c1 0 pulse(0 1.2 0 100p 100p 12.4n 25n)
-vclk2 c2 0 pulse(1.2 0 0 100p 100p 12.4n 25n)
+vclk1 c1 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+vclk2 c2 0 pulse({vdd} 0 0 100p 100p 12.4n 25n)
 xi1n p1b c1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xi1p p1b c1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xi2n p1 p1b 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
