@@ -510,3 +510,149 @@ two reads of the step bench, each at the corner named.
    at tt -0.5 and -1.3 mV, at ss_hot +2.4 and +1.8 mV with a 0.6 um hold sink. The remaining spread
    is set by the start-of-hold transient at ss_hot, where the common-mode loop crosses at 70 MHz,
    against 180 MHz at ss_cold.
+
+Power-up
+--------
+
+Sensing switch over its gate-source limit at power-up
+   Cause: until the amplifier's input pair conducts (near 0.95 V of supply at ss_hot), the outputs sit
+   at the supply and the sensing node far above vcms, so the error amplifier holds cmc and the lag
+   capacitor at ground for several hundred nanoseconds. When the pair wakes, cmc can rise only as fast
+   as the error amplifier charges the 10 pF lag capacitor, the outputs fall to 0.04 V in the next hold,
+   and the refresh capacitor, which holds vocm less vcms, takes the bottom plate of xssn to -0.15 V at
+   the start of the next track. xssn saw 1.156 V from gate to source at 928.6 ns against 1.11 V
+   (rampup, ss_hot, stress_rampup -45.9 mV, build/dev/amp/final2/rampup_ss_hot). Fix: a start-up clamp
+   in the CMFB. An inverter pair on the sensing node trips near half the supply and turns on an nmos
+   from erd, which takes half the error amplifier's current past the mirror, so the lag capacitor is
+   charged to just below erd before the pair wakes. Because cmc then stays below erd, the outputs are
+   pulled down and the clamp lets go once sense falls. In normal operation sense sits near 0.29 vdd and
+   the clamp is off.
+
+   1. A 2 um clamp from erd to cmc (build/dev/cmfbramp/a1_rampup_ss_hot and a1_rampup_ss_cold): the
+      lowest output during the ramp rose from 0.04 V to 0.20 V at ss_hot, and the CMFB's own least
+      margin was 16.3 mV (ss_hot) and 12.7 mV (ss_cold). stress_rampup is 10.26 mV at ss_hot and
+      2.44 mV at ss_cold, where the worst device is now in the next stage's clock generator of the
+      bench. At ss_cold the clamp held cmc only at the supply less 0.7 V, and the outputs still fell to
+      0.02 V at 900 ns, with the bottom plate at -0.086 V while the supply was 0.97 V. Not kept.
+   2. An 8 um clamp to cmc (a2_rampup_*): cmc follows the supply less 0.57 V at ss_cold, and
+      stress_rampup is 10.25 mV (ss_hot), 2.70 mV (ss_cold) and 8.55 mV (tt). At ff_hot it fell from
+      12.62 mV to 10.19 mV, because the clock kicks on sense reached the first inverter's output
+      through its 1 um by 0.5 um pmos and took it 20 mV above the supply (xwakepn, 1.340 V drain to
+      source). Not kept.
+   3. As 2, with a 0.5 um by 0.13 um pmos in the first inverter and 13 fF from its output to vdd
+      (f_*): stress_rampup 8.63 mV (tt), 2.41 mV (ss_cold), 10.26 mV (ss_hot), 12.65 mV (ff_hot), with
+      the worst device outside the CMFB at every corner. The CMFB's own least margin is 27.1, 14.8,
+      22.1 and 27.0 mV, at ss_cold set by xsop in steady state. pm_cm in the loop bench fell by 0.7 to
+      1.4 deg to 63.78 (tt), 71.71 (ss_cold), 68.00 (ss_hot) and 59.54 deg (ff_hot), below the 60 deg
+      target at ff_hot, because the clamp's 8 um of junction and overlap sit on cmc. Not kept.
+   4. A 4 um clamp with its inner strip on cmc (a4_loop_ff_hot): pm_cm 59.90 deg at ff_hot, still
+      below the target. Not kept.
+   5. The 4 um clamp from erd to the lag node instead of cmc (a5_*), the design as it stands. In clamp
+      mode cmc sits 0.16 V below lag (40 uA through the 4 kohm leg), which keeps the outputs pulled
+      down, and the 10 pF on lag hides the clamp from the loop. At ss_cold the lag capacitor reaches
+      0.37 V before the pair wakes, against 0.25 V to 0.30 V with the clamp on cmc, and the bottom
+      plates no longer go below ground (lowest 0.002 V at ss_cold, 0.149 V at ss_hot).
+      stress_rampup is 8.63 mV (tt), 2.70 mV (ss_cold), 10.26 mV (ss_hot) and 12.67 mV (ff_hot), set
+      at every corner by the clock generators (the next stage's at tt, ss_cold and ss_hot, the
+      block's own at ff_hot). The CMFB's own least margin is 27.0, 14.8, 22.1 and 29.2 mV. pm_cm is
+      60.18 deg at ff_hot, power at tt 2.445 mW (fft), and the step bench's held common mode moves
+      by less than 0.04 mV at every corner.
+
+   The a5_* runs, and every f_* run after f_rampup_tt, were made with the working tree's sampler,
+   whose xsensep in the bootstrapped switch is 0.2 um long instead of the committed 0.13 um (sampler
+   netlist 742df22a against 0344bea7). junction_rampup at ss_cold reads 296.8 mV on that netlist and
+   361.6 mV on the committed one.
+
+Attempts on the junction at power-up
+------------------------------------
+
+The variant runs below used copies of every schematic and of the extracted sampler taken at 11:26
+UTC on commit d789fe8 (build/dev/swramp/frozen), with one change each to the switch schematic and
+the matching device of the extracted netlist (build/dev/swramp/var). Rampup figures are the worst
+junction over the sampler's own devices (build/dev/swramp/own.py), and crossing figures come from
+the sampler deck at ss_bcs on the variant schematic (build/dev/swramp/cross.py). Run folders are
+under build/dev/swramp/runs and build/dev/swramp/crossings.
+
+Bottom plate lifted by the top plate at the first power-up hold
+   Cause: the rampup rows at tt (339.1 mV, extracted x0, a finger of xmain in the p-side switch)
+   and at ss_cold (361.6 mV, x19, a finger of xmain in the n-side switch) are the p-well of xmain
+   against its input at the first hold that the clock generator gives, with peaks at 0.41 V (tt)
+   and 0.55 V (ss_cold) of supply. Before that hold the divider keeps both plates of the uncharged Cb near
+   vdd/2 while the input swings 0.25 V below vdd/2. As the gate falls, xcharge lifts the top plate
+   towards vdd and Cb carries the bottom plate up with it, by 0.14 V at tt and 0.21 V at ss_cold,
+   until holdfast turns xgroundearly on. The 20 fF xholdfastcap added for the ss_bcs crossing
+   slows holdfast, so xgroundearly comes on too late. Without it the tt figure is 317.7 mV
+   (build/dev/swramp/runs/t3_rampup_tt). The same hold also leaves xcharge's source junction at
+   295 mV at ss_cold just before the gate falls (top plate 0.29 V below vdd), which no change to
+   the holdfast path moves.
+
+Attempt 1, a longer xsensep
+   xsensep at L 0.5 um or at 4 um by 1 um has a lower threshold than xcharge, so holdfast rises
+   first. At ss_cold the sampler's junction fell to 304.6 and 296.3 mV, but the larger channel
+   kicked holdfast above vdd at track start, so xgroundearly was 1.4 mV and -54.1 mV from the
+   stress limit (runs sp05_rampup_ss_cold, sp1_rampup_ss_cold). Not kept.
+
+Attempt 2, a wider xgroundearly
+   At 8 um its gate loads holdfast as much as it adds sink current, and the ss_cold figure moved
+   from 361.6 to 358.2 mV (runs ge8_rampup_ss_cold). With xsensep at L 0.3 um as well, tt gave
+   335.2 mV (runs t2_rampup_tt). Not kept.
+
+Attempt 3, a stiffer divider
+   xbleedhigh and xbleedlow at 100 kohm gave 346.4 mV at ss_cold (runs bl100_rampup_ss_cold),
+   at twice the divider current. Not kept.
+
+Attempt 4, xsensep at L 0.2 um (kept)
+   L 0.3 um gave 296.0 mV at ss_cold but left xsensep 1.4 mV of stress margin at the ss_bcs crossing
+   (crossings/sp03), and 25 fF on holdfast with it gave 299.1 mV (runs sp03c4_rampup_ss_cold). L 0.2 um
+   gives 296.2 mV at ss_cold and keeps the crossing at its 4.43 mV margin, set by xfollow as before
+   (runs sp02_rampup_ss_cold, crossings/sp02). The tt figure does not move (339.2 mV with L 0.3 um,
+   runs sp03_rampup_tt), because at 0.41 V of supply holdfast stays below the threshold of
+   xgroundearly whatever xsensep does.
+
+Attempt 5, a smaller holdfast capacitor with another xsensen
+   A narrower xsensen couples less of the fall of guard onto holdfast but holds it more weakly. With
+   xsensen at 0.5 um and xsensep at L 0.3 um the crossing missed by 3.8 mV with 10 fF and by 22.0 mV
+   with no capacitor, and xsensen at 0.5 um alone with no capacitor missed by 11.6 mV. A 2 um xsensen
+   with 20 fF missed by 3.5 mV (crossings/k1, k2, k3, sp03sn2). With 10 fF, a 2 um xsensen and
+   xsensep at L 0.3 um the tt figure was still 334.1 mV (runs t1_rampup_tt). Not kept.
+
+Attempt 6, a resistor from vdd to the top plate
+   A 1 Mohm rppd from vdd to top, with xsensep at L 0.2 um, charges Cb while the supply ramps, so
+   the top plate has less to rise at the first hold. The sampler's junction fell to 319.7 mV (tt)
+   and 264.0 mV (ss_cold), but the resistor drains the boosted top plate in track, and at the ss_bcs
+   crossing xcharge missed its stress limit by 35.9 mV (runs pre_rampup_tt, pre_rampup_ss_cold,
+   crossings/pre). Not kept.
+
+Kept version, on the working tree at 11:48 UTC (which held an uncommitted start-up clamp in
+spice/cmfb.sp), with the layout redrawn and extracted (build/dev/swramp/final):
+
+=========  ===============  ===============  ===================
+corner     junction_rampup  stress_rampup    step junction
+=========  ===============  ===============  ===================
+tt         339.2 mV         8.62 mV          246.6 mV
+ss_cold    296.8 mV         2.67 mV          232.0 mV
+ss_hot     267.3 mV         10.27 mV         193.6 mV
+ff_hot     218.5 mV         12.65 mV         219.0 mV
+=========  ===============  ===============  ===================
+
+The core bench of signoff/sampler.toml gives 246.6 mV (tt) and 232.0 mV (ss_cold) of junction bias
+at the first hold, with 8.63 and 2.62 mV of stress margin. The sampler deck at the ss_bcs crossing
+passes with 4.43 mV of stress margin. Step figures are from the nominal run of each corner; the
+mismatch samples were not run.
+
+The tt figure stays at 339.2 mV, so junction_rampup remains missed at tt. It is set by the input's
+low peak (-47 mV) at the first hold at 0.41 V of supply, against a bottom plate that the divider
+holds at vdd/2. No sizing of the holdfast path tried here closes it while the ss_bcs crossing keeps
+its margin. Note that the rampup bench keeps its 0.25 V amplitude while the supply ramps, so at that
+instant it drives the input below ground, which a driver on the same supply could not do. The bench
+was left as it is.
+
+Held common mode under mismatch
+-------------------------------
+
+The step bench on 30 mismatch samples at tt (settling_mismatch) gives a figure in 14 samples (0.004
+mV to 0.014 mV) and none in 16, because the held common mode at the 10 ns read spreads from -7.3 mV
+to +4.4 mV against the 2 mV window (build/dev/amp/final2/step_tt_mismatch). The CMFB error
+amplifier's pair (20 um by 0.2 um per side), the two sensing capacitors and the small bottom-plate
+switches and their dummies each add an offset that the loop does not divide. A pair four times
+larger and dummies drawn beside their switches are the next step; neither is made.
