@@ -180,6 +180,32 @@ the sign-off run of commit 54d14ee that the README's table comes from.
        and stay within 110 mV. Hold now starts about 130 ps later at ss, which adds 6 to 8 % to the
        settling error there.
      - stress rows, all corners, and clamp_lead_ps of the clkgen timing deck
+   * - D7
+     - Every transient deck of the two-stage design, at its start. With .ic on cmc, the operating
+       point of a common-mode loop with about 70 dB of gain put both outputs near ground, and the
+       sensing node was pulled 0.2 V below ground (1.40 V from gate to source on the sensing switch,
+       step bench at tt).
+     - high
+     - For the operating point only, a bench-side switch ties the CMFB sensing node to the level
+       that the sensing capacitors hold, and opens 10 ps into the transient. It is an ideal switch
+       in the bench on an inner node of the IP and acts only before the first time step. The rampup
+       bench starts from zero charge without it.
+     - stress rows, all corners, and startup
+   * - D8
+     - Rampup at ss_hot. Until the input pair conducts, the error amplifier holds cmc at ground,
+       the outputs then fall to 0.04 V, and the refresh charge takes the sensing switch's node to
+       -0.15 V (1.156 V from gate to source against 1.11 V).
+     - high
+     - A start-up clamp charges the CMFB's lag capacitor while the sensing node is above half
+       supply. It is off in normal operation and cannot latch.
+     - stress_rampup, all corners
+   * - D9
+     - Rampup at tt. At the first hold of the ramp, at 0.41 V of supply, the top plate of the
+       uncharged Cb lifts the bottom plate and forward biases xmain's p-well against its input by
+       339 mV, against the project's 300 mV.
+     - medium
+     - None yet. Six attempts on the power-up pull-down closed ss_cold (296.8 mV) but not tt.
+     - junction_rampup, listed as open
 
 Two-stage OTA, CMFB and extraction
 ----------------------------------
