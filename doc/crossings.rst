@@ -87,11 +87,11 @@ input 0.1 ns before each of the two tracks ends.
 Results
 -------
 
-The figures below come from ``python3 -m mestrack.crossings --blocks clkgen sampler holdsw
-holdsw_ron`` on commit 617c2c5, with the crossings script itself not yet committed. The decks
-and spice/clkgen.sp, spice/bootswitch.sp, spice/sampler.sp and spice/holdsw.sp were as committed.
-The OTA, the CMFB and the bias are being redesigned, so their decks have not been run at the
-crossings yet.
+Each block was run on the last commit that changed it or its deck. The clock generator and the
+hold switches ran on commit 617c2c5, the OTA on commit 9cdf70c, and the sampler, the CMFB and the
+bias on commit b0174a9, each from a copy of that commit. Their circuit files and decks have not
+changed since. The sampler deck simulates the schematic of the switch, which carries no wiring
+estimate on its gate and top plate since the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -146,16 +146,16 @@ crossings yet.
      - below 0.001
    * - sampler
      - stress margin (mV)
-     - **-3.06**
-     - 8.69
-     - 10.53
-     - 11.86
+     - 4.43
+     - 10.51
+     - 9.41
+     - 14.26
    * - sampler
      - junction forward bias (mV)
-     - 144.9
-     - 144.2
-     - 179.0
-     - 139.7
+     - 134.8
+     - 136.7
+     - 177.7
+     - 134.6
    * - holdsw
      - stress margin (mV)
      - 2.52
@@ -181,40 +181,70 @@ crossings yet.
      - 99
      - 136
    * - ota
-     - settling error of the block deck
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - settling error of the block deck (mV)
+     - -0.0013
+     - -0.058
+     - -0.0005
+     - -0.0014
+   * - ota
+     - stress margin (mV)
+     - 30
+     - 30
+     - 30
+     - 30
    * - cmfb
      - started
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 1
+     - 1
+     - 1
+     - 1
+   * - cmfb
+     - stress margin (mV)
+     - **-20.07**
+     - 7.60
+     - 0.23
+     - 3.30
+   * - cmfb
+     - junction forward bias (mV)
+     - **468.5**
+     - 109.4
+     - 141.9
+     - 93.7
    * - bias
-     - operating point
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - vocm divider (uA)
+     - 19.29
+     - 18.76
+     - 23.58
+     - 18.74
+   * - bias
+     - vcmi divider (uA)
+     - 20.57
+     - 20.00
+     - **25.14**
+     - 19.98
 
-The junction forward bias of the clock generator and of the hold switches stays below 30 mV at
-every crossing.
-
-A second run on the same commit, with uncommitted changes to spice/bootswitch.sp and
-spice/sampler.sp (isolated p-wells at their drawn size and no wire estimates), gave the same
-verdicts. The sampler's stress margin was -3.07 mV at ss_bcs and 9.05 to 12.23 mV at the other
-crossings, and the clock generator and hold switch figures did not change.
+The junction forward bias of the clock generator, the hold switches and the OTA deck stays below
+70 mV at every crossing, and the bias deck is an operating point, so it has no stress figure.
 
 Misses
 ------
 
-The bootstrapped switch misses the stress row at ss_bcs. At each track start the p1 edge kicks
-pgate to 1.114 V through the overlap of xopen, and with bcs capacitors the 5 fF of xpgatecap
-holds it less than at ss_cold. xfollow then sees 1.113 V from drain to source against the limit
-of 1.110 V, on both sides and in every period. The case stands as a listed miss until the switch
-is changed (a larger xpgatecap or a weaker xopen).
+The CMFB deck misses the stress and junction rows at ss_bcs. Its worst devices are the deck's own:
+the phase inverter that drives p2 (1.13 V from drain to source at 1125 ns) and the bench's
+bottom-plate switch on sp (468.5 mV forward), and the inverter's overshoot on p2 leaves the refresh
+switch xsrp of the CMFB 1.1196 V from gate to bulk with no channel, 9.6 mV over the limit. The
+deck drives the CMFB phases from four unloaded inverters with no non-overlap, which the IP does
+not. A version of the deck with the project's clock generator in place of the inverters was run on
+the same commit and missed at ss_bcs, ff_cold and ff_low on the clock generator's p1e driver
+(xearlyn, up to 1.151 V at 1.08 V), because the deck loads p1e with 16 um of switches where the IP
+loads it with 360 um. It was not kept. A run of the whole IP at these crossings is the next step,
+and the CMFB row stays a listed miss until then.
+
+The vcmi divider draws 25.14 uA at ff_cold, 0.14 uA over the plan's 25 uA, because the bcs
+resistors at -40 C are lowest there. The vocm divider stays at 23.58 uA.
+
+The sampler's miss of the first run at ss_bcs (-3.06 mV on xfollow, from the p1 kick on pgate
+through xopen) was mended by a 14 fF xpgatecap, and the sampler now passes at every crossing.
 
 The flip-around and reset switch resistances at ss_bcs are those of ss_cold, because the
 passives do not enter that deck. They are listed for reference and have no limit here.
