@@ -6,7 +6,7 @@ in an entry comes from the bench or block deck that the entry names, run at the 
 with tools/benchrun or tools/ngrun on the commit that carries the fix. The first six entries on
 the bootstrapped switch and the first two on the OTA, CMFB and bias come from the block decks of
 the first cut, whose runs were not kept. The rows as they stand now are in the README's table,
-from the sign-off run of commit 54d14ee.
+from the sign-off run of commit 1ae903c.
 
 Bootstrapped switch
 -------------------
@@ -280,6 +280,15 @@ Input edge in hold pulls the discharged gate below ground
 Benches
 -------
 
+Planted clock fault no longer caught
+   Cause: the planted fault that moves p1's load capacitor to p1b made p1 overshoot the supply at
+   ss_cold on the single-stage design (-9.0 mV in the step bench). The two-stage OTA and the new
+   CMFB hang their own switch gates on p1, so with the fault the least stress margin stays +2.2 mV
+   and the fault run of commit 1ae903c failed. Fix: the fault stays in tests/faults as a listed
+   miss, and the configuration's circuit fault is now a flip-around gate on p2b, which leaves the
+   held common mode 47 mV (tt) and 376 mV (ss_hot) from vocm, so the step bench gives no settling
+   figure.
+
 Step bench read before the common mode had settled
    Cause: the step bench ran four plain periods before hold a and did not look at the output common
    mode, so a settling figure could include a common-mode loop still on its way from its start. On
@@ -342,7 +351,9 @@ Analysis: at 125 C the kit's PSP model gives a saturation voltage of at least 13
 extreme and a rail at 1.08 V cannot both keep the 40 mV margin of the plan, and the NMOS gm/gds at
 ss_hot (13 to 16 at L = 0.5 um) caps the cascode's output resistance. A single-stage OTA therefore
 cannot reach 50 dB over the swing at ss_hot. The next step is a two-stage OTA (a folded-cascode
-first stage and a class-A output stage), which changes the plan and needs its own review.
+first stage and a class-A output stage), which changes the plan and needs its own review. The two-stage
+OTA that followed gives 61.1 dB at the output extremes at ss_hot in its gain deck, and in the
+sign-off run of commit 1ae903c settling is 0.0057 to 0.14 mV and startup is met at every corner.
 
 Attempts on the held common mode
 --------------------------------

@@ -28,6 +28,8 @@ def limit(row):
 def printed(folder, row, corner):
     """The figure that a run printed, for rows that signoff left without a value at some corner."""
     bench, name = row.get("figure", ".").split(".", 1)
+    if "samples" in row:
+        return sampled(folder / "spec" / bench, corner, name, row["samples"])
     run = folder / "spec" / bench / corner
     if not run.is_dir():
         return ""
@@ -38,6 +40,21 @@ def printed(folder, row, corner):
             for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(errors="replace"), re.M):
                 found = f"{float(match[1]):.4g}"
     return found or "no figure"
+
+
+def sampled(folder, corner, name, count):
+    """How many mismatch runs printed the figure, and its range over them."""
+    values = []
+    for run in sorted(folder.glob(f"{corner}_sample_*")):
+        for log in ("run.log", "post.log"):
+            path = run / log
+            if path.is_file():
+                found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(errors="replace"), re.M)
+                if found:
+                    values.append(float(found[-1]))
+    if not values:
+        return "no figure"
+    return f"{min(values):.4g} to {max(values):.4g} in {len(values)} of {count} samples"
 
 
 def main(argv):
