@@ -149,7 +149,9 @@ let loop_phase_dm_deg = phase_dm[0]
 print loop_gain_dm_db loop_phase_dm_deg
 if abs(loop_phase_dm_deg - 180) lt 90
 meas ac ugf_dm_hz when gain_dm=1 fall=1
-meas ac pm_dm_deg find phase_dm when gain_dm=1 fall=1
+* the margin is read within -180 to 180 deg, so a loop that crosses unity past -180 deg shows as negative
+let margin_dm = phase_dm - 360*ceil((phase_dm - 180)/360)
+meas ac pm_dm_deg find margin_dm when gain_dm=1 fall=1
 else
 echo "loop: the differential loop is not negative feedback at 10 kHz, so no phase margin is printed"
 end
@@ -175,7 +177,9 @@ let loop_phase_cm_deg = phase_cm[0]
 print loop_gain_cm_db loop_phase_cm_deg
 if abs(loop_phase_cm_deg - 180) lt 90
 meas ac ugf_cm_hz when gain_cm=1 fall=1
-meas ac pm_cm_deg find phase_cm when gain_cm=1 fall=1
+* the margin is read within -180 to 180 deg, so a loop that crosses unity past -180 deg shows as negative
+let margin_cm = phase_cm - 360*ceil((phase_cm - 180)/360)
+meas ac pm_cm_deg find margin_cm when gain_cm=1 fall=1
 else
 echo "loop: the common-mode loop is not negative feedback at 1 Hz, so no phase margin is printed"
 end
