@@ -9,7 +9,8 @@ sweeps at each corner. The second group came from a
 later reading of the plan and is marked S1 to S4. Cases found while designing are marked D.
 Their figures come from the whole-IP benches run with tools/benchrun at the corner named, on the
 commits before and after the fix (D1 to D3 around b21bf65, D4 around 4e75c64, D6 around 2be2404,
-D5 in the attempts on OTA gain of the design failures), and every row they point to is judged in
+D5 in the attempts on OTA gain of the design failures, D7 to D9 in the design failures under the
+two-stage design and power-up, with the run folders named there), and every row they point to is judged in
 the sign-off run of commit 54d14ee that the README's table comes from.
 
 .. list-table::
