@@ -284,7 +284,7 @@ CMFB start-up deck clocked above the supply
    Cause: the deck's clock sources swung a fixed 1.2 V, so at the 1.08 V crossings its own phase
    inverters saw 1.22 V from gate to drain (crossings run on commit 9cdf70c). Fix: the clock swings
    the corner supply. A version driven by the project's clock generator was tried on commit b0174a9
-   and not kept, because its lightly loaded p1e driver overshoots (doc/crossings.rst, Misses).
+   and not kept, because its lightly loaded p1e driver overshoots (Crossings of the operating ranges, section Misses).
 
 Planted clock fault no longer caught
    Cause: the planted fault that moves p1's load capacitor to p1b made p1 overshoot the supply at

@@ -114,7 +114,7 @@ the project's own rule check (`make rules`), and then runs `signoff run` on each
     make sim BENCH=step CORNER=ss_hot
 
 Longer runs outside CI are make targets: `make crossings` runs each block's shortest deck at the
-crossings of the operating ranges (results in `doc/crossings.rst`), and `make picture` redraws
+crossings of the operating ranges (results in the document Crossings of the operating ranges), and `make picture` redraws
 `layout/sampler.png` from the GDS.
 
 ## Layout of the tree
