@@ -1,0 +1,125 @@
+mestrack hold noise bench: output noise in a settled hold
+.include spice/mestrack.sp
+.include benches/lib/nextstage.sp
+.include benches/lib/start.sp
+
+* KLU breaks .noise
+.option sparse
+
+.param period=25n edge=125p
+
+vdd vdd 0 {vdd}
+ibias 0 ibias 20u
+rbias ibias 0 1meg
+
+* twelve plain periods, then the clock stays low, so that the hold settles for 100 ns before its nodes
+* are read, as in the loop bench; .op takes the dc value, a held hold
+vclock clksrc 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period} 12)
+rclock clksrc clk 100
+rclocknext clksrc clknext 100
+
+vinp sourcep 0 dc {vdd/2} ac 1
+vinn sourcen 0 dc {vdd/2}
+rinp sourcep inp 50
+rinn sourcen inn 50
+
+xdut vdd 0 clk ibias inp inn outp outn mestrack
+xload vdd 0 clknext outp outn nextstage
+
+* noiseless ties that give .op the charge-held nodes of the hold, as in the loop bench
+vtiesp tiesp 0 0.35
+vtiesn tiesn 0 0.35
+rtiesp xdut.sp tiesp 1g noisy=0
+rtiesn xdut.sn tiesn 1g noisy=0
+bsensecopy sensecopy 0 v = (v(outp) + v(outn))/2 - v(xdut.vocm) + v(xdut.vcms)
+vtiesense tiesense sensecopy dc 0
+rtiesense xdut.xcmfb.sense tiesense 10meg noisy=0
+
+* probe of the next stage's sampling filter
+iinjp 0 outp dc 0 ac 0
+iinjn 0 outn dc 0 ac 0
+
+.tran 50p {11.5*period+100n}
+
+.control
+shell rm -f state.txt noise.txt noise_spectrum.txt load_transfer.txt
+run
+set filetype=binary
+write waves.raw
+let last = length(time) - 1
+let settled_sp = v(xdut.sp)[last]
+let settled_sn = v(xdut.sn)[last]
+let settled_shift = v(xdut.xcmfb.sense)[last] - (v(outp)[last] + v(outn)[last])/2 + v(xdut.vocm)[last] - v(xdut.vcms)[last]
+let settled_output = v(outp)[last] - v(outn)[last]
+set target_sp = "$&settled_sp"
+set target_sn = "$&settled_sn"
+set target_output = "$&settled_output"
+set tie_sp = "$&settled_sp"
+set tie_sn = "$&settled_sn"
+set shift = "$&settled_shift"
+alter vstartgate dc = 0
+alter vtiesense dc = $shift
+alter vtiesp dc = $tie_sp
+alter vtiesn dc = $tie_sn
+op
+let miss_sp = v(xdut.sp) - $target_sp
+let miss_sn = v(xdut.sn) - $target_sn
+set last_tie_sp = "$tie_sp"
+set last_tie_sn = "$tie_sn"
+set last_miss_sp = "$&miss_sp"
+set last_miss_sn = "$&miss_sn"
+let next_sp = $tie_sp - miss_sp
+let next_sn = $tie_sn - miss_sn
+set tie_sp = "$&next_sp"
+set tie_sn = "$&next_sn"
+
+* the summing nodes leak through the open bottom-plate switches, so their ties take secant steps
+* Once a miss stops changing, a step divides by one rather than by rounding noise.
+repeat 8
+alter vtiesp dc = $tie_sp
+alter vtiesn dc = $tie_sn
+op
+let miss_sp = v(xdut.sp) - $target_sp
+let miss_sn = v(xdut.sn) - $target_sn
+let step_sp = $tie_sp - $last_tie_sp
+let step_sn = $tie_sn - $last_tie_sn
+let change_sp = miss_sp - ($last_miss_sp)
+let change_sn = miss_sn - ($last_miss_sn)
+let next_sp = $tie_sp - miss_sp * step_sp / (change_sp + (abs(change_sp) lt 1e-12))
+let next_sn = $tie_sn - miss_sn * step_sn / (change_sn + (abs(change_sn) lt 1e-12))
+set last_tie_sp = "$tie_sp"
+set last_tie_sn = "$tie_sn"
+set last_miss_sp = "$&miss_sp"
+set last_miss_sn = "$&miss_sn"
+set tie_sp = "$&next_sp"
+set tie_sn = "$&next_sn"
+end
+alter vtiesp dc = $tie_sp
+alter vtiesn dc = $tie_sn
+op
+let summing_error_p = v(xdut.sp) - $target_sp
+let summing_error_n = v(xdut.sn) - $target_sn
+let common_error = (v(outp) + v(outn))/2 - v(xdut.vocm)
+let output_error = v(outp) - v(outn) - ($target_output)
+print summing_error_p summing_error_n common_error output_error
+echo "summing_error_p_v = $&summing_error_p" > state.txt
+echo "summing_error_n_v = $&summing_error_n" >> state.txt
+echo "common_error_v = $&common_error" >> state.txt
+if abs(summing_error_p) < 1e-3 & abs(summing_error_n) < 1e-3 & abs(common_error) < 20e-3
+noise v(outp,outn) vinp dec 20 1k 100g
+print onoise_total
+echo "noise_output_v = $&onoise_total" > noise.txt
+setplot previous
+wrdata noise_spectrum.txt onoise_spectrum
+
+* the next stage samples the output through its own switches, so the output noise is weighted by
+* that filter; a differential current into the outputs gives its gain to the plates
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = -1
+ac dec 20 1k 100g
+let load_gain = abs((v(xload.plate_p) - v(xload.plate_n))/(v(outp) - v(outn)))
+wrdata load_transfer.txt load_gain
+else
+echo "noise_hold: the tied operating point misses the transient state, so no noise figure is printed"
+end
+.endc
