@@ -3,7 +3,7 @@ CONFIG ?= signoff/mestrack.toml
 BENCH ?= fft
 CORNER ?= tt
 
-.PHONY: all gmid test sim signoff signoff-all check clean rules crossings layout extract picture
+.PHONY: all gmid test sim model signoff signoff-all check clean rules crossings layout extract picture
 
 all: gmid
 
@@ -17,6 +17,9 @@ test: gmid
 
 sim: gmid
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+model: gmid extract
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 signoff: gmid extract
 	signoff run $(CONFIG)

@@ -90,7 +90,8 @@ def headroom(run, reads):
         print(f"headroom at outp {label} ({output[index]:.3f} V), Vds less Vdsat in mV: {', '.join(parts)}")
 
 
-def fft(run):
+def fft_figures(run):
+    """Figures of the coherent record, which is also written to fft_samples.txt in the run folder."""
     edges = run.falling_edges()
     reads = edges + HOLD_READ_S
     reads = reads[reads < run.time[-1]]
@@ -100,16 +101,24 @@ def fft(run):
     held = run.differential("outp", "outn", reads[window])
     sampled = run.differential("inp", "inn", edges[window])
     figures = spectrum.analyse(held, FFT_CYCLES, sampled)
-    worst_common = numpy.max(numpy.abs(common[window]))
-    power = run.supply_power_w(edges[first] - PERIOD_S, edges[first + FFT_POINTS - 1])
-    print(f"fft: window opens at sample {first} ({edges[first] * 1e9:.1f} ns), common mode within {worst_common * 1e3:.2f} mV over it")
-    headroom(run, reads[window])
+    figures["power_mw"] = run.supply_power_w(edges[first] - PERIOD_S, edges[first + FFT_POINTS - 1]) * 1e3
+    figures["first"], figures["opens_s"] = first, edges[first]
+    figures["worst_common_v"] = numpy.max(numpy.abs(common[window]))
+    figures["reads"] = reads[window]
+    numpy.savetxt(run.folder / "fft_samples.txt", numpy.column_stack([reads[window], sampled, held]),
+                  header="time_s input_v held_v")
+    return figures
+
+
+def fft(run):
+    figures = fft_figures(run)
+    print(f"fft: window opens at sample {figures['first']} ({figures['opens_s'] * 1e9:.1f} ns), "
+          f"common mode within {figures['worst_common_v'] * 1e3:.2f} mV over it")
+    headroom(run, figures["reads"])
     print(f"sfdr_dbc = {figures['sfdr_dbc']:.3f}")
     print(f"sndr_db = {figures['sndr_db']:.3f}")
     print(f"gain_db = {figures['gain_db']:.4f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    numpy.savetxt(run.folder / "fft_samples.txt", numpy.column_stack([reads[window], sampled, held]),
-                  header="time_s input_v held_v")
+    print(f"power_mw = {figures['power_mw']:.4f}")
 
 
 def _line_error(run, edge, label):

@@ -110,6 +110,18 @@ def describe(label, worst):
     return (f"{label} worst: {worst.device} {worst.pair} {worst.volts:+.4f} V at {worst.time_s * 1e9:.3f} ns")
 
 
+def threshold_table(corner):
+    return Path(__file__).resolve().parent.parent / "build" / "gmid" / f"{corner}_vth.csv"
+
+
+def assess(netlist, waves, vdd, table):
+    """Devices, time points and the worst stress, boost and junction cases of one transient."""
+    thresholds = Thresholds(gmid.load(table, gmid.BODY_COLUMNS))
+    devices = flatten(netlist)
+    names, data = raw.read(waves)
+    return devices, data, check(devices, names, data, vdd, thresholds)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="oxide stress over every sg13_lv device of a transient")
     parser.add_argument("--netlist", required=True, help="the deck as simulated, with its includes")
@@ -120,14 +132,11 @@ def main(argv=None):
     options = parser.parse_args(argv)
     if options.vdd is None:
         parser.error("--vdd or SIGNOFF_VDD is needed")
-    table = options.thresholds or (options.corner and Path(__file__).resolve().parent.parent / "build" / "gmid" / f"{options.corner}_vth.csv")
+    table = options.thresholds or (options.corner and threshold_table(options.corner))
     if not table:
         parser.error("--thresholds or --corner (or SIGNOFF_CORNER) is needed")
     try:
-        thresholds = Thresholds(gmid.load(table, gmid.BODY_COLUMNS))
-        devices = flatten(options.netlist)
-        names, data = raw.read(options.raw)
-        worst, boosted, forward = check(devices, names, data, float(options.vdd), thresholds)
+        devices, data, (worst, boosted, forward) = assess(options.netlist, options.raw, float(options.vdd), table)
     except (NetlistError, raw.RawError, ValueError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 2

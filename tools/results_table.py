@@ -34,7 +34,7 @@ def printed(folder, row, corner):
     if not run.is_dir():
         return ""
     found = ""
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = run / log
         if path.is_file():
             for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(errors="replace"), re.M):
@@ -46,7 +46,7 @@ def sampled(folder, corner, name, count):
     """How many mismatch runs printed the figure, and its range over them."""
     values = []
     for run in sorted(folder.glob(f"{corner}_sample_*")):
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = run / log
             if path.is_file():
                 found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(errors="replace"), re.M)
