@@ -176,9 +176,20 @@ def slewing(time, output, target, tau):
             break
         upper = handover
         if upper < lower + SLEW_SPAN:
-            raise FitError(f"step response slews only to {upper:.0%} of its target")
+            return steepest(time, output, target)
     delay = crossing[0] - lower * abs(target) / slew
     return delay, slew
+
+
+def steepest(time, output, target):
+    """Start and slope of a step response that does not slew: its steepest slope, taken back to zero."""
+    slope = numpy.gradient(output, time) * (1 if target > 0 else -1)
+    index = int(numpy.argmax(slope))
+    if not slope[index] > 0:
+        raise FitError("step response never moves towards its target")
+    delay = time[index] - abs(output[index]) / slope[index]
+    print(f"settling: the step does not slew, so its steepest slope, {slope[index] * 1e-9:.3f} V/ns, stands for the slew rate")
+    return float(delay), float(slope[index])
 
 
 def settling_tail(time, error, target):

@@ -116,11 +116,20 @@ def test_slewing_and_tail_recover_model_step():
             assert found_slew == pytest.approx(slew, rel=0.01)
 
 
-def test_slewing_refuses_a_response_without_slewing():
+@pytest.mark.parametrize("target", [0.5, -0.5])
+def test_slewing_of_a_response_without_slewing_is_its_steepest_slope(target):
     time = numpy.linspace(0, 12e-9, 12001)
-    output = model_step(time, 0.5, 0.8e-9, 2.6e8, 1.2e-9)
+    delay, tau = 0.8e-9, 1.2e-9
+    output = model_step(time, target, delay, 1e12, tau)
+    found_delay, found_slew = modelfit.slewing(time, output, target, tau)
+    assert found_delay == pytest.approx(delay, abs=5e-12)
+    assert found_slew == pytest.approx(abs(target) / tau, rel=0.01)
+
+
+def test_slewing_refuses_a_response_that_never_moves():
+    time = numpy.linspace(0, 12e-9, 12001)
     with pytest.raises(FitError):
-        modelfit.slewing(time, output, 0.5, 1.2e-9)
+        modelfit.steepest(time, numpy.zeros_like(time), 0.5)
 
 
 def test_settling_tail_skips_overshoot():

@@ -92,9 +92,10 @@ the row does not name, and "no figure" is a run that printed none.
 ## Use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OpenVAF-compiled models
-(shipped with the PDK), Magic and netgen for the extraction of the drawn core, Python 3.11 with the
-packages of `requirements.txt` (the klayout module draws the layout) and the `signoff` command,
-which is the project's sign-off tool.
+(shipped with the PDK), Magic and netgen for the extraction of the drawn core, Icarus Verilog
+(`iverilog` and `vvp`, 13.0 on this machine) for the real-number model, Python 3.11 with the
+packages of `requirements.txt` (the klayout module draws the layout, matplotlib draws the
+datasheet's plots) and the `signoff` command, which is the project's sign-off tool.
 Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is on
 the list in `signoff/pending`.
 
@@ -113,6 +114,20 @@ the project's own rule check (`make rules`), and then runs `signoff run` on each
 
     make sim BENCH=step CORNER=ss_hot
 
+The real-number model runs inside the `model` bench of `signoff/mestrack.toml`: at each corner it
+simulates the blocks behind its parameters on transistors (a staircase of constant levels for the
+static transfer, small steps in track for the track time constant, the step bench for settling and
+droop, and .noise in a tied track and hold for the sampled noise), fits the parameters
+(`mestrack/modelfit.py`) and runs `model/mestrack.sv` in Icarus. At tt it also runs the fft bench on
+transistors and prints the difference of the two SFDRs. One corner while designing:
+
+    make model CORNER=tt
+
+The run folder keeps the fitted parameters in `parameters.json`, and the model runs alone on them
+with `python3 -m mestrack.model PARAMETERS FOLDER --frequency 19.0625e6 --points 128 --cycles 61 --noise`.
+The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and
+its devices are silent in transient.
+
 Longer runs outside CI are make targets: `make crossings` runs each block's shortest deck at the
 crossings of the operating ranges (results in the document Crossings of the operating ranges), and `make picture` redraws
 `layout/sampler.png` from the GDS.
@@ -124,9 +139,11 @@ crossings of the operating ranges (results in the document Crossings of the oper
 | spice/ | one subcircuit a file: mestrack (top), clkgen, bootswitch, sampler, holdsw, ota, cmfb, bias |
 | benches/ | the sign-off benches (fft, step, droop, rampup, loop, offset, core) and their shared next-stage load |
 | benches/blocks/ | block decks used while sizing, run with `tools/ngrun CORNER DECK` |
-| mestrack/ | gm/ID sweeps, stress monitor, spectrum code, the benches' post scripts and the crossings run |
+| benches/model/ | the block decks behind the model's parameters (transfer, track, noise in track and in hold) |
+| model/ | the real-number SystemVerilog model and its Icarus testbench |
+| mestrack/ | gm/ID sweeps, stress monitor, spectrum code, the benches' post scripts, the crossings run, the model's fits, runner and bench command |
 | layout/ | the sampler's layout script, its extraction with isolbox devices, the own rule check (LU.b and wide-metal spacing), the layout picture |
 | signoff/ | the sign-off configurations (mestrack, and sampler for the drawn core), the locked limits and the pending list |
-| doc/ | design review, design failures, crossings run |
+| doc/ | datasheet (with its plots in doc/images/), design review, design failures, crossings run |
 | tests/ | tests of the stress monitor, spectrum code, post scripts, extraction, rule check, crossings and loop-bench wiring, with their cases; planted faults in tests/faults/ |
-| tools/ | design-time runners (`ngrun` for a block deck, `benchrun` for a whole-IP bench outside signoff) and the generator of the results table |
+| tools/ | design-time runners (`ngrun` for a block deck, `benchrun` for a whole-IP bench outside signoff), the generator of the results table, and the generators of the datasheet's tables and plots |
