@@ -673,3 +673,88 @@ to +4.4 mV against the 2 mV window (build/dev/amp/final2/step_tt_mismatch). The 
 amplifier's pair (20 um by 0.2 um per side), the two sensing capacitors and the small bottom-plate
 switches and their dummies each add an offset that the loop does not divide. A pair four times
 larger and dummies drawn beside their switches are the next step; neither is made.
+
+Real-number model and its block simulations
+-------------------------------------------
+
+The entries below come from the model bench (signoff sim of the model bench at one corner) and from
+its block decks run alone with the extracted sampler, on the working tree of the commits that carry
+the model (60e9cca to 70a7fe4).
+
+Model settled by the read while the circuit was not
+   Cause: the output settles in two parts, a fast one with an overshoot near 6 ns and a slow doublet
+   of about 1.5 ns that still leaves 5.7 uV of a full-scale step at the 10 ns read (step, tt). The
+   first fit took the settling time constant from the early tail (0.2 % to 0.03 % of the step,
+   0.596 ns), so the model's output had settled to 0.1 uV by the read and the part of the third
+   harmonic that the slewing step leaves there was missing. The model gave 104.05 dBc against the
+   transistors' 102.10 dBc, 1.955 dB apart (model bench, tt). Fix: settle_tau_s is the time constant
+   with which the model's full-scale step leaves the circuit's own error at the read (0.769 ns at
+   tt), and the early tail only places the end of slewing. The model then gave 102.35 dBc, 0.253 dB
+   from the transistors, and 5.77 uV of step error against 5.73 uV (model bench, tt).
+
+Plain polynomial through the staircase of levels
+   Cause: the held value carries about -90 ppm of the previous sample, which a scrambled order of
+   levels turns into 12 uV to 16 uV of scatter (transfer, tt). Fix: a term in the previous level
+   beside the polynomial, and 24 levels, which left 0.34 uV rms.
+
+Third harmonic of the sine above that of the staircase
+   Cause: with the extracted sampler the settled output of the 8.125 MHz sine holds 3.40 uV of third
+   harmonic, while a staircase of the same sampled values, constant in each track, holds 2.29 uV
+   (fft and staircase trials, tt). The excess lies in the track phase. A ramp in a stretched track
+   showed no dependence of the track time constant on the slope (two ramp rates, 0.03 %), and a start
+   of each hold from a share of the previous sample fitted to a share near zero. Fix: none in the
+   model beyond its level-dependent track lag. With the time constant at the read the agreement at
+   tt is 0.253 dB, and the comparison at the other corners is in the datasheet.
+
+Transfer staircase outside the common-mode window at ss_cold
+   Cause: at ss_cold each level change moves the output common mode, which wanders by up to 2.4 mV
+   from vocm across the staircase, so the fit refused the whole run (model bench, ss_cold). Twenty
+   plain periods in place of twelve did not change it. Fix: as in the step bench, a hold whose common
+   mode is more than 2 mV off vocm at its read gives no point; 20 of 24 holds remain at ss_cold.
+
+Held values still moving at the end of the hold at ss_cold
+   Cause: at ss_cold the output has not settled 12 ns into the hold, and the held values scatter by
+   100 uV rms around the polynomial (transfer, ss_cold). Fix: away from tt, where only the SNDR of the
+   model is judged, the fit accepts a residual of a quarter of a 10-bit LSB of the 1 V range
+   (244 uV). At tt it stays at 1 uV.
+
+False operating point in the track noise deck
+   Cause: the start-up tie of the operating point follows vcms through 1 kohm, and .op after the
+   transient found a state with the sensing node, the refresh plates and vcms near -0.9 V, held there
+   through forward-biased junctions, with the output common mode 587 mV low (noise_track, tt). Fix:
+   the start-up tie is opened for .op, and the refresh middle nodes are tied through 1 Mohm.
+
+Track time constant depending on the step direction
+   Cause: the boosted gate lags a rising input and leads a falling one, so a rising step settles more
+   slowly than a falling one at either side, by 1.5 % at tt and 9.4 % at ss_hot (track). Fix: each
+   level is stepped once up and once down, and the parabola is judged on the mean of each pair. The
+   step moved to 7.5 ns into track, because p1 rises 2.8 ns after clk at ss_hot.
+
+Hold noise deck missing its state at ss_hot
+   Cause: the summing nodes were read 10 ns into a hold that was still settling, so .op found no DC
+   state near them and fell back to a transient operating point, with the summing nodes 336 mV off
+   (noise_hold, ss_hot). Fix: the clock stops low after twelve periods and the nodes are read after
+   100 ns of hold, as in the loop bench.
+
+Settling fit refusing a step that does not slew
+   Cause: with the Miller capacitors at 0.7 pF the output barely slews, and the fit stopped with
+   "step response slews only to 30 % of its target" (model bench, tt, planted-fault trial). Fix: a
+   step that does not slew takes its steepest slope as the slew rate, so the model can still be
+   compared with the transistors.
+
+Bench helper built without the sampler's switches
+   Cause: tools/benchrun included one schematic file for each cell, so once the sampler replaced the
+   bootswitch as a cell, every deck stopped with "unknown subckt bootswitch" (transfer trial, tt).
+   Fix: the script takes the files of each cell from its [[cell]] schematic key. It simulates the
+   schematic sampler, while signoff and the model bench simulate the extracted one.
+
+Attempts on a planted fault that the model misses
+   Each candidate below was applied to a copy and run through the model bench at tt. Bottom-plate
+   switches on p1 in place of p1e: the transistors fell to 98.00 dBc, and the model run alone on the
+   parameters that the bench had fitted followed within 0.07 dB. The bench itself stopped on a
+   transfer residual of 1.09 uV against its 1 uV limit, too narrow a margin to rely on. pmos output reset ten times too narrow: caught nowhere, 0.66 dB.
+   Miller zero resistors ten times too long, and one tail unit left out: the output common mode left
+   its window by 146 mV and 562 mV, so the circuit no longer works and the transistor fft gave no
+   figure. Miller capacitors at 1 pF: the step did not settle below 0.03 % of its target within the
+   hold. Miller capacitors at 0.7 pF: the transistors fell to 82.99 dBc and the model to 93.82 dBc,
+   10.825 dB apart. That slip is the planted model fault.

@@ -1,9 +1,4 @@
-"""Command bench of the real-number model: the block simulations at the corner, the parameters fitted
-from them, and the model run in Icarus.
-
-signoff runs `python3 -m mestrack.model_bench` once for each corner with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set. Every parameter comes from this run's own simulations.
-"""
+"""Command bench of the real-number model, run by signoff once for each corner."""
 
 import json
 import math
@@ -14,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from mestrack import kit, model, modelfit, post, raw, spectrum, stress
+from mestrack import kit, model, modelfit, post, spectrum, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 
