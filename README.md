@@ -25,41 +25,44 @@ extracted netlist.
 ## Results
 
 The table below holds every row of the specification and of the project's own configuration at
-each corner where it was run. Each figure comes from the whole IP with the sampler simulated as its
-extracted layout (layout/extract.py on the drawn GDS) and the other blocks as schematics, which
-signoff reports as "on the schematic" because those blocks have no layout. The figures are from the
-sign-off run of commit 91662d1 on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME,
-`signoff run signoff/mestrack.toml`, SIGNOFF OPEN), and the table is generated from that run's report
-by `tools/results_table.py`. Every row that is missed or not measured is listed with its reason in
-`signoff/pending`.
+each corner where it was run. Each transistor figure comes from the whole IP with the sampler
+simulated as its extracted layout (layout/extract.py on the drawn GDS) and the other blocks as
+schematics, which signoff reports as "on the schematic" because those blocks have no layout. The
+model rows come from the real-number model, whose parameters the model bench fits at each corner
+from block simulations of the same netlists; stress_model is the transistors' stress over those
+block simulations. The figures are from the sign-off run of commit 70a7fe4 on 2026-12-25
+(`make signoff-all` in the working tree, SIGNOFF OPEN for both configurations), and the table is
+generated from that run's report by `tools/results_table.py`. Every row that is missed or not
+measured is listed with its reason in `signoff/pending`. The datasheet (doc/datasheet.rst) sets the
+same run out by parameter, with the model set against the transistors at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt | at least -0.5, at most 0.5 | -0.0062 |  |  |  | dB | met on the schematic |
 | function | at least -0.5, at most 0.5 | -0.0062 | -0.0025 | -0.0099 | -0.0149 | dB | met on the schematic |
-| sfdr | at least 60 | 102.6 | 68.13 | 75.81 | 90.36 | dBc | met on the schematic |
+| sfdr | at least 60 | 102.1 | 68.11 | 75.78 | 90.36 | dBc | met on the schematic |
 | settling | at most 0.5 | 0.0057 | 0.14 | 0.0355 | 0.0123 | mV | met on the schematic |
-| stress_fft | at least 0 | 8.616 | 2.351 | 10.25 | 12.74 | mV | met on the schematic |
-| stress_step | at least 0 | 8.635 | 2.772 | 10.14 | 11.87 | mV | met on the schematic |
+| stress_fft | at least 0 | 8.614 | 2.352 | 10.25 | 12.74 | mV | met on the schematic |
+| stress_step | at least 0 | 8.637 | 2.733 | 10.14 | 11.87 | mV | met on the schematic |
 | stress_droop | at least 0 | 8.647 | 2.511 | 10.28 | 12.74 | mV | met on the schematic |
-| stress_rampup | at least 0 | 8.631 | 2.838 | 10.27 | 12.67 | mV | met on the schematic |
+| stress_rampup | at least 0 | 8.63 | 2.696 | 10.26 | 12.67 | mV | met on the schematic |
 | stress_offset | at least 0 | 7.949 to 9.561 (30 samples) |  |  |  | mV | met on the schematic |
+| stress_model | at least 0 | 8.553 | 2.451 | 9.859 | 11.87 | mV | met on the schematic |
 | droop | at most 2 |  |  |  | 0.0014 | mV | met on the schematic |
 | offset | at least -10, at most 10 | -8.684 to 7.237 (3sigma) |  |  |  | mV | met on the schematic |
 | pm_dm | at least 55 | 82.75 | 59.83 | 86.28 | 70.7 | deg | met on the schematic |
 | pm_cm | at least 55 | 64.83 | 73.02 | 68.71 | 60.18 | deg | met on the schematic |
 | power | at most 3 | 2.445 |  |  |  | mW | met on the schematic |
 | startup | at least 1 | 1 | 1 | 1 | 1 |  | met on the schematic |
+| model_agreement | at most 1.5 | 0.681 |  |  |  | dB | met on the schematic |
+| model_sndr | at least 58 (stretch) | 65.4 | 66.24 | 66.01 | 61.32 | dB | met on the schematic (stretch) |
 | junction_fft | at most 300 | 228.5 | 308 | 186.9 | 202.3 | mV | missed on the schematic |
 | junction_step | at most 300 | 246.6 | 232 | 193.6 | 219 | mV | met on the schematic |
 | junction_droop | at most 300 | 246.3 | 231.9 | 193.4 | 219.1 | mV | met on the schematic |
 | junction_rampup | at most 300 | 339.2 | 296.8 | 267.3 | 218.5 | mV | missed on the schematic |
-| stress_model | at least 0 |  |  |  |  | mV | not measured |
-| model_agreement | at most 1.5 |  |  |  |  | dB | not measured |
-| model_sndr | at least 58 (stretch) |  |  |  |  | dB | not measured (stretch) |
 | settling_mismatch | at most 0.5 | 0.0043 to 0.0146 in 14 of 30 samples |  |  |  | mV | not measured |
 
-The drawn core is judged in its own configuration, signoff/sampler.toml, in the same CI run
+The drawn core is judged in its own configuration, signoff/sampler.toml, in the same run
 (SIGNOFF OPEN):
 
 | Check | Result |
@@ -69,25 +72,30 @@ The drawn core is judged in its own configuration, signoff/sampler.toml, in the 
 | Extraction | 777.9 fF of wiring capacitance |
 | Own rule check (`make rules`) | no violation, farthest N+ point 6.4 um from a substrate tie, no wide-metal pair within the search distance |
 | Size | 292.9 um by 119.7 um, 35,057 um2 |
-| core_stress | 8.635 (tt), 2.772 (ss_cold), 10.145 (ss_hot), 11.867 (ff_hot) mV, at least 0, met on the extracted core |
+| core_stress | 8.637 (tt), 2.733 (ss_cold), 10.145 (ss_hot), 11.867 (ff_hot) mV, at least 0, met on the extracted core |
 
-Run times of one bench at one corner in that run, with the runs sharing the 8 cores:
+Both planted circuit faults were caught in that run: the flip-around gate on p2b by settling (no
+figure at any corner), and the Miller capacitors at 0.7 pF by model_agreement (10.825 dB against
+1.5 dB). The layout fault was caught by the kit's DRC.
+
+Run times of one bench at one corner in that run, with the runs sharing the 8 cores (the model
+bench runs up to three ngspice processes of its own):
 
 | Bench | Runs | Seconds per run | Budget |
 |---|---|---|---|
-| fft | 4 corners | 292 to 319 | 300 |
-| step | 4 corners and 30 samples at tt | 65 to 92 | 120 |
-| droop | 4 corners | 35 to 42 | 90 |
-| rampup | 4 corners | 150 to 165 | 180 |
-| loop | 4 corners | 86 to 107 | 60 |
-| offset | 30 samples at tt | 21 to 28 | 30 |
-| core | 4 corners | 69 to 73 | 120 |
-| drc, lvs and pex of the sampler | 1 | 7 | 300 |
-| planted faults | circuit fault at 4 corners, layout fault | 66 and 8 in all | |
+| fft | 4 corners | 300 to 312 | 300 |
+| step | 4 corners and 30 samples at tt | 61 to 123 | 120 |
+| droop | 4 corners | 35 to 41 | 90 |
+| rampup | 4 corners | 156 to 173 | 180 |
+| loop | 4 corners | 200 to 240 | 60 |
+| offset | 30 samples at tt | 20 to 41 | 30 |
+| model | 4 corners | 343 to 486 | 600 at tt |
+| planted faults | circuit faults at 4 corners and at tt, layout fault | 263 and 9 in all | |
 
-The spec check of signoff/mestrack.toml took 753 s of wall time, and the whole CI run 921 s on
-8 cores. A cell left empty is a corner that
-the row does not name, and "no figure" is a run that printed none.
+The spec check of signoff/mestrack.toml took 1012 s of wall time and both configurations 1371 s
+on 8 cores. The loop bench ran two to three times longer than in the run before the model was
+added, which shared the cores with fewer processes. A cell left empty is a corner that the row
+does not name, and "no figure" is a run that printed none.
 
 ## Use
 
