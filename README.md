@@ -89,11 +89,14 @@ bench runs up to three ngspice processes of its own):
 | rampup | 4 corners | 156 to 173 | 180 |
 | loop | 4 corners | 200 to 240 | 60 |
 | offset | 30 samples at tt | 20 to 41 | 30 |
-| model | 4 corners | 343 to 486 | 600 at tt |
+| model | 4 corners | 343 to 486, with 15 to 22 minutes of ngspice time a corner | 10 minutes of ngspice time at tt, 4 elsewhere |
 | planted faults | circuit faults at 4 corners and at tt, layout fault | 263 and 9 in all | |
 
 The spec check of signoff/mestrack.toml took 1012 s of wall time and both configurations 1371 s
-on 8 cores. The loop bench ran two to three times longer than in the run before the model was
+on 8 cores. The model bench spends three to five times the ngspice time that the plan's CPU table
+gives it, measured on cores shared with the other benches (its transfer deck alone took 306 s to
+329 s there against 113 s to 123 s on a lightly loaded machine), and CI still ends within its 30
+minutes. The loop bench ran two to three times longer than in the run before the model was
 added, which shared the cores with fewer processes. A cell left empty is a corner that the row
 does not name, and "no figure" is a run that printed none.
 
