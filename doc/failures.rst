@@ -736,6 +736,13 @@ Hold noise deck missing its state at ss_hot
    (noise_hold, ss_hot). Fix: the clock stops low after twelve periods and the nodes are read after
    100 ns of hold, as in the loop bench.
 
+Model noise drawn near the middle for every small seed
+   Cause: the first draw of the model's ``$random`` from a small seed lies near 0.5 whatever the
+   seed, so the first Gaussian of every run sat near the same value and the model's SNDR at
+   19.0625 MHz, 128 points, came out 1.5 dB from its expected figure (model test, seed 1). Fix: the
+   first draw is dropped. Seed 1 now lands 0.86 dB high, inside the 1 dB that the scatter of a
+   128-point record allows.
+
 Settling fit refusing a step that does not slew
    Cause: with the Miller capacitors at 0.7 pF the output barely slews, and the fit stopped with
    "step response slews only to 30 % of its target" (model bench, tt, planted-fault trial). Fix: a

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from mestrack import raw
+from mestrack import post, raw
 
 HOLD_READ_S = 10e-9
 FULL_SCALE_V = 0.5
@@ -278,12 +278,7 @@ class Waves:
 
     def crossings(self, name, falling=True):
         """Times at which a node passes half the supply, interpolated."""
-        level = self.node(name) - self.vdd / 2
-        if not falling:
-            level = -level
-        index = numpy.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
-        fraction = level[index] / (level[index] - level[index + 1])
-        return self.time[index] + fraction * (self.time[index + 1] - self.time[index])
+        return post.crossings(self.time, self.node(name), self.vdd / 2, rising=not falling)
 
     def mean(self, name, start, stop, points=51):
         return float(numpy.mean(self.at(name, numpy.linspace(start, stop, points))))
@@ -399,12 +394,7 @@ def track(folder, vdd):
         raise FitError(f"{waves.path}: track time constant at mid-scale is not positive")
 
     edges = falls[falls > rises[0]] if rises.size else falls
-    freezes = waves.crossings("xdut.p1e")
-    delays = []
-    for edge in edges:
-        later = freezes[(freezes > edge - 0.1e-9) & (freezes < edge + 2e-9)]
-        if later.size:
-            delays.append(later[0] - edge)
+    delays = post.delays_after(edges, waves.crossings("xdut.p1e"), -0.1e-9, 2e-9)
     if len(delays) < 3:
         raise FitError(f"{waves.path}: p1e falls after only {len(delays)} clock edges")
     delays = numpy.array(delays)

@@ -24,6 +24,24 @@ class BenchError(Exception):
     pass
 
 
+def crossings(time, values, level, rising=False):
+    """Times at which a waveform passes a level in one direction, interpolated."""
+    offset = (values - level) * (-1 if rising else 1)
+    index = numpy.nonzero((offset[:-1] > 0) & (offset[1:] <= 0))[0]
+    fraction = offset[index] / (offset[index] - offset[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def delays_after(starts, edges, earliest, latest):
+    """Delay of the first edge within (start + earliest, start + latest) after each start that has one."""
+    delays = []
+    for start in starts:
+        later = edges[(edges > start + earliest) & (edges < start + latest)]
+        if later.size:
+            delays.append(later[0] - start)
+    return delays
+
+
 class Run:
     def __init__(self, folder, vdd):
         self.folder = Path(folder)
@@ -42,10 +60,7 @@ class Run:
 
     def falling_edges(self, name="clk"):
         """Times at which the clock pin falls through half the supply, interpolated."""
-        level = self.node(name) - self.vdd / 2
-        index = numpy.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
-        fraction = level[index] / (level[index] - level[index + 1])
-        return self.time[index] + fraction * (self.time[index + 1] - self.time[index])
+        return crossings(self.time, self.node(name), self.vdd / 2)
 
     def supply_power_w(self, start, stop, source="vdd"):
         current = raw.vector(self.names, self.data, f"i({source})")

@@ -140,3 +140,14 @@ def test_missing_waveform_file_fails(tmp_path):
                           env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
     assert "waves.raw" in done.stderr
+
+
+def test_crossings_and_delays_find_known_edges_in_both_directions():
+    time = numpy.linspace(0, 10e-9, 10001)
+    values = numpy.interp(time, [0, 2e-9, 3e-9, 6e-9, 7e-9, 10e-9], [0, 0, 1.2, 1.2, 0, 0])
+    rising = post.crossings(time, values, 0.6, rising=True)
+    falling = post.crossings(time, values, 0.6)
+    assert rising == pytest.approx([2.5e-9], abs=1e-13)
+    assert falling == pytest.approx([6.5e-9], abs=1e-13)
+    assert post.delays_after([2e-9, 6e-9, 9e-9], numpy.r_[rising, falling], -0.1e-9, 1e-9) == pytest.approx([0.5e-9, 0.5e-9])
+    assert post.delays_after([2e-9], falling, -0.1e-9, 1e-9) == []

@@ -413,25 +413,15 @@ PHASE_EDGES = (
 )
 
 
-def crossings(time, values, level, rising):
-    above = values > level
-    index = numpy.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def phase_delays(time, nodes, vdd):
     """Median delay of each phase edge after the clk edge that starts it, in seconds."""
-    clock = {rising: crossings(time, nodes["clk"], vdd / 2, rising) for rising in (False, True)}
+    from mestrack import post
+
+    clock = {rising: post.crossings(time, nodes["clk"], vdd / 2, rising) for rising in (False, True)}
     delays = {}
     for label, name, rising, after_rise in PHASE_EDGES:
-        edges = crossings(time, nodes[name], vdd / 2, rising)
-        starts = clock[after_rise]
-        found = []
-        for start in starts:
-            later = edges[(edges > start - 0.2e-9) & (edges < start + 5e-9)]
-            if later.size:
-                found.append(later[0] - start)
+        edges = post.crossings(time, nodes[name], vdd / 2, rising)
+        found = post.delays_after(clock[after_rise], edges, -0.2e-9, 5e-9)
         if len(found) < 4:
             raise DatasheetError(f"{label}: only {len(found)} edges follow a clk edge")
         delays[label] = float(numpy.median(found))
