@@ -736,6 +736,19 @@ Hold noise deck missing its state at ss_hot
    (noise_hold, ss_hot). Fix: the clock stops low after twelve periods and the nodes are read after
    100 ns of hold, as in the loop bench.
 
+Tie search thrown off by rounding noise
+   Cause: the ties that give .op the charge-held nodes took eight plain secant steps. Near the answer
+   the misses are rounding noise of a few microvolts (the same tie gave 2.50 uV and then 3.52 uV in
+   the loop bench at ss_hot, commit 7a0f9b7), so a late step could divide by noise and throw the tie
+   far off. On the project's CI run of commit 7a0f9b7 the hold noise deck at ss_hot ended with a
+   summing node 48.553 mV from its transient value and the model bench stopped there; the same deck
+   here had ended 3 uV off. Fix: in the hold and track noise decks and the loop bench, a side within
+   10 uV of its target keeps its tie, a slope that is not clearly positive gives a unit step, and the
+   last .op takes the ties with the least miss. The hold noise deck at ss_hot then ended 1.6 uV off
+   with the noise unchanged to 0.01 % (4.4187e-4 V), and 1.6 uV off again with reltol doubled and
+   with a first step three times too long (trial runs on the extracted sampler of the 7a0f9b7
+   sign-off run); pm_dm and pm_cm at ss_hot came out as before, 86.28 and 68.71 deg (loop, ss_hot).
+
 Model noise drawn near the middle for every small seed
    Cause: the first draw of the model's ``$random`` from a small seed lies near 0.5 whatever the
    seed, so the first Gaussian of every run sat near the same value and the model's SNDR at

@@ -73,27 +73,44 @@ let next_sn = $tie_sn - miss_sn
 set tie_sp = "$&next_sp"
 set tie_sn = "$&next_sn"
 
-* the summing nodes leak through the open bottom-plate switches, so their ties take secant steps
-* Once a miss stops changing, a step divides by one rather than by rounding noise.
+* the summing nodes leak through the open bottom-plate switches, so their ties take secant steps.
+* A side within 10 uV of its target keeps its tie; a slope that is not clearly positive (a tie that
+* did not move, or rounding noise near the answer) gives a unit step; and the last op takes the pair
+* of ties with the least summed miss, so that a wild step late in the search cannot be kept.
+set best_tie_sp = "$last_tie_sp"
+set best_tie_sn = "$last_tie_sn"
+let best_size = abs(miss_sp) + abs(miss_sn)
+set best_size = "$&best_size"
 repeat 8
 alter vtiesp dc = $tie_sp
 alter vtiesn dc = $tie_sn
 op
 let miss_sp = v(xdut.sp) - $target_sp
 let miss_sn = v(xdut.sn) - $target_sn
+let size = abs(miss_sp) + abs(miss_sn)
+if size < $best_size
+set best_tie_sp = "$tie_sp"
+set best_tie_sn = "$tie_sn"
+set best_size = "$&size"
+end
 let step_sp = $tie_sp - $last_tie_sp
 let step_sn = $tie_sn - $last_tie_sn
-let change_sp = miss_sp - ($last_miss_sp)
-let change_sn = miss_sn - ($last_miss_sn)
-let next_sp = $tie_sp - miss_sp * step_sp / (change_sp + (abs(change_sp) lt 1e-12))
-let next_sn = $tie_sn - miss_sn * step_sn / (change_sn + (abs(change_sn) lt 1e-12))
+let slope_sp = (miss_sp - ($last_miss_sp)) / (step_sp + (abs(step_sp) lt 1e-9))
+let slope_sn = (miss_sn - ($last_miss_sn)) / (step_sn + (abs(step_sn) lt 1e-9))
+let slope_sp = slope_sp * (slope_sp gt 0.01) + (slope_sp le 0.01)
+let slope_sn = slope_sn * (slope_sn gt 0.01) + (slope_sn le 0.01)
+let next_sp = $tie_sp - (abs(miss_sp) ge 1e-5) * miss_sp / slope_sp
+let next_sn = $tie_sn - (abs(miss_sn) ge 1e-5) * miss_sn / slope_sn
 set last_tie_sp = "$tie_sp"
 set last_tie_sn = "$tie_sn"
 set last_miss_sp = "$&miss_sp"
 set last_miss_sn = "$&miss_sn"
 set tie_sp = "$&next_sp"
 set tie_sn = "$&next_sn"
+echo "tie search: $last_tie_sp $last_miss_sp $last_tie_sn $last_miss_sn"
 end
+set tie_sp = "$best_tie_sp"
+set tie_sn = "$best_tie_sn"
 alter vtiesp dc = $tie_sp
 alter vtiesn dc = $tie_sn
 op

@@ -88,27 +88,44 @@ let next_gn = $tie_gn - miss_gn
 set tie_gp = "$&next_gp"
 set tie_gn = "$&next_gn"
 
-* secant steps on the gate ties, as in the loop bench
-* Once a miss stops changing, a step divides by one rather than by rounding noise.
+* secant steps on the gate ties, as in the loop bench.
+* A side within 10 uV of its target keeps its tie; a slope that is not clearly positive (a tie that
+* did not move, or rounding noise near the answer) gives a unit step; and the last op takes the pair
+* of ties with the least summed miss, so that a wild step late in the search cannot be kept.
+set best_tie_gp = "$last_tie_gp"
+set best_tie_gn = "$last_tie_gn"
+let best_size = abs(miss_gp) + abs(miss_gn)
+set best_size = "$&best_size"
 repeat 6
 alter vtiegp dc = $tie_gp
 alter vtiegn dc = $tie_gn
 op
 let miss_gp = v(xdut.xsampler.xswitchp.gate) - $target_gp
 let miss_gn = v(xdut.xsampler.xswitchn.gate) - $target_gn
+let size = abs(miss_gp) + abs(miss_gn)
+if size < $best_size
+set best_tie_gp = "$tie_gp"
+set best_tie_gn = "$tie_gn"
+set best_size = "$&size"
+end
 let step_gp = $tie_gp - $last_tie_gp
 let step_gn = $tie_gn - $last_tie_gn
-let change_gp = miss_gp - ($last_miss_gp)
-let change_gn = miss_gn - ($last_miss_gn)
-let next_gp = $tie_gp - miss_gp * step_gp / (change_gp + (abs(change_gp) lt 1e-12))
-let next_gn = $tie_gn - miss_gn * step_gn / (change_gn + (abs(change_gn) lt 1e-12))
+let slope_gp = (miss_gp - ($last_miss_gp)) / (step_gp + (abs(step_gp) lt 1e-9))
+let slope_gn = (miss_gn - ($last_miss_gn)) / (step_gn + (abs(step_gn) lt 1e-9))
+let slope_gp = slope_gp * (slope_gp gt 0.01) + (slope_gp le 0.01)
+let slope_gn = slope_gn * (slope_gn gt 0.01) + (slope_gn le 0.01)
+let next_gp = $tie_gp - (abs(miss_gp) ge 1e-5) * miss_gp / slope_gp
+let next_gn = $tie_gn - (abs(miss_gn) ge 1e-5) * miss_gn / slope_gn
 set last_tie_gp = "$tie_gp"
 set last_tie_gn = "$tie_gn"
 set last_miss_gp = "$&miss_gp"
 set last_miss_gn = "$&miss_gn"
 set tie_gp = "$&next_gp"
 set tie_gn = "$&next_gn"
+echo "tie search: $last_tie_gp $last_miss_gp $last_tie_gn $last_miss_gn"
 end
+set tie_gp = "$best_tie_gp"
+set tie_gn = "$best_tie_gn"
 alter vtiegp dc = $tie_gp
 alter vtiegn dc = $tie_gn
 op
