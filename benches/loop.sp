@@ -55,10 +55,17 @@ iinjc 0 cmc_amp dc 0 ac 0
 * transient left it; .op then closes the common-mode loop as the sensing capacitors do. 10 Mohm
 * outweighs the leakage of the open sensing switches, and since the tie senses the same common mode,
 * it does not disturb the loop gain at 10 kHz.
-vtiesp tiesp 0 0.35
-vtiesn tiesn 0 0.35
-rtiesp sp_amp tiesp 1g
-rtiesn sn_amp tiesn 1g
+* The OTA is open at DC in hold, so with summing-node ties to fixed voltages .op could fail and fall
+* back to a transient operating point far from the hold. Each summing-node tie therefore follows half
+* the differential output, shifted by a DC source that the search below sets: the ties close the
+* differential loop at DC, as the flip-around capacitors do above a few hundred hertz, while their
+* common mode stays fixed, as before, for the common-mode loop at low frequency.
+btierefp tierefp 0 v = (v(outp) - v(outn))/2
+btierefn tierefn 0 v = (v(outn) - v(outp))/2
+vtiesp tiesp tierefp dc 0
+vtiesn tiesn tierefn dc 0
+rtiesp sp tiesp 1g
+rtiesn sn tiesn 1g
 bsensecopy sensecopy 0 v = (v(outp) + v(outn))/2 - v(xdut.vocm) + v(xdut.vcms)
 vtiesense tiesense sensecopy dc 0
 rtiesense xdut.xcmfb.sense tiesense 10meg
@@ -78,8 +85,10 @@ let settled_shift = v(xdut.xcmfb.sense)[last] - (v(outp)[last] + v(outn)[last])/
 set target_sp = "$&settled_sp"
 set target_sn = "$&settled_sn"
 set target_cmc = "$&settled_cmc"
-set tie_sp = "$&settled_sp"
-set tie_sn = "$&settled_sn"
+let held_p = settled_sp - (v(outp)[last] - v(outn)[last])/2
+let held_n = settled_sn - (v(outn)[last] - v(outp)[last])/2
+set tie_sp = "$&held_p"
+set tie_sn = "$&held_n"
 set shift = "$&settled_shift"
 alter vtiesp dc = $tie_sp
 alter vtiesn dc = $tie_sn
@@ -98,13 +107,17 @@ set tie_sn = "$&next_sn"
 
 * leakage into these nodes flows through the ties at DC (at ff_hot an off bottom-plate switch is a few
 * hundred kilohms), so each tie is moved by secant steps until its node sits where the transient left it.
-* A side within 10 uV of its target keeps its tie; a slope that is not clearly positive (a tie that
-* did not move, or rounding noise near the answer) gives a unit step; and the last op takes the pair
-* of ties with the least summed miss, so that a wild step late in the search cannot be kept.
+* A side within 10 uV of its target keeps its tie. A slope is measured only over a step of more than
+* 100 uV, where the few microvolts of rounding noise in a miss cannot spoil it, and must lie between
+* 0.01 and 4 (the node divides between its tie and the leakage, so the slope lies near or below 1);
+* otherwise the last measured slope, at first 1, is used. The last op takes the pair of ties with the
+* least summed miss, so that a step that goes astray late in the search cannot be kept.
 set best_tie_sp = "$last_tie_sp"
 set best_tie_sn = "$last_tie_sn"
 let best_size = abs(miss_sp) + abs(miss_sn)
 set best_size = "$&best_size"
+set slope_sp = 1
+set slope_sn = 1
 repeat 8
 alter vtiesp dc = $tie_sp
 alter vtiesn dc = $tie_sn
@@ -119,12 +132,16 @@ set best_size = "$&size"
 end
 let step_sp = $tie_sp - $last_tie_sp
 let step_sn = $tie_sn - $last_tie_sn
-let slope_sp = (miss_sp - ($last_miss_sp)) / (step_sp + (abs(step_sp) lt 1e-9))
-let slope_sn = (miss_sn - ($last_miss_sn)) / (step_sn + (abs(step_sn) lt 1e-9))
-let slope_sp = slope_sp * (slope_sp gt 0.01) + (slope_sp le 0.01)
-let slope_sn = slope_sn * (slope_sn gt 0.01) + (slope_sn le 0.01)
+let measured_sp = (miss_sp - ($last_miss_sp)) / (step_sp + (abs(step_sp) lt 1e-9))
+let measured_sn = (miss_sn - ($last_miss_sn)) / (step_sn + (abs(step_sn) lt 1e-9))
+let trusted_sp = (abs(step_sp) gt 1e-4) * (measured_sp gt 0.01) * (measured_sp lt 4)
+let trusted_sn = (abs(step_sn) gt 1e-4) * (measured_sn gt 0.01) * (measured_sn lt 4)
+let slope_sp = trusted_sp * measured_sp + (1 - trusted_sp) * $slope_sp
+let slope_sn = trusted_sn * measured_sn + (1 - trusted_sn) * $slope_sn
 let next_sp = $tie_sp - (abs(miss_sp) ge 1e-5) * miss_sp / slope_sp
 let next_sn = $tie_sn - (abs(miss_sn) ge 1e-5) * miss_sn / slope_sn
+set slope_sp = "$&slope_sp"
+set slope_sn = "$&slope_sn"
 set last_tie_sp = "$tie_sp"
 set last_tie_sn = "$tie_sn"
 set last_miss_sp = "$&miss_sp"

@@ -736,18 +736,27 @@ Hold noise deck missing its state at ss_hot
    (noise_hold, ss_hot). Fix: the clock stops low after twelve periods and the nodes are read after
    100 ns of hold, as in the loop bench.
 
-Tie search thrown off by rounding noise
-   Cause: the ties that give .op the charge-held nodes took eight plain secant steps. Near the answer
-   the misses are rounding noise of a few microvolts (the same tie gave 2.50 uV and then 3.52 uV in
-   the loop bench at ss_hot, commit 7a0f9b7), so a late step could divide by noise and throw the tie
-   far off. On the project's CI run of commit 7a0f9b7 the hold noise deck at ss_hot ended with a
-   summing node 48.553 mV from its transient value and the model bench stopped there; the same deck
-   here had ended 3 uV off. Fix: in the hold and track noise decks and the loop bench, a side within
-   10 uV of its target keeps its tie, a slope that is not clearly positive gives a unit step, and the
-   last .op takes the ties with the least miss. The hold noise deck at ss_hot then ended 1.6 uV off
-   with the noise unchanged to 0.01 % (4.4187e-4 V), and 1.6 uV off again with reltol doubled and
-   with a first step three times too long (trial runs on the extracted sampler of the 7a0f9b7
-   sign-off run); pm_dm and pm_cm at ss_hot came out as before, 86.28 and 68.71 deg (loop, ss_hot).
+Hold operating point lost when .op falls back to a transient
+   Cause: in hold the OTA is open at DC (the flip-around capacitors are open), and the summing nodes
+   were tied to fixed voltages through 1 Gohm, so .op had to find a differential input that keeps the
+   output off the rails. At some ties the gmin and source stepping of .op failed and ngspice fell back
+   to its transient operating point, which ends 10 us in, far from DC with 1 Gohm ties, and which
+   also takes vstartgate at its transient start value, closing the start tie. The summing nodes then
+   came out 99 mV to 114 mV off, and the plain secant steps of the tie search, which also divided by
+   the few microvolts of rounding noise near the answer, carried such a state into the result. On
+   the project's CI run of commit 7a0f9b7 the hold noise deck at ss_hot ended with a summing node
+   48.553 mV off and the model bench stopped; here the same deck had ended 3 uV off. The fall-back was
+   seen here in that deck at ss_hot with reltol lowered to 5e-5, which ended 2.06 mV off after the
+   first fix below alone. Fix: in the hold noise deck and the loop bench each summing-node tie follows
+   half the differential output, shifted by the DC source that the search sets, so that the ties
+   close the differential loop at DC while their common mode stays fixed; and in those two decks and
+   the track noise deck the search keeps a tie within 10 uV, measures a slope only over a step of
+   more than 100 uV and between 0.01 and 4, and ends on the ties with the least miss. Trial runs of
+   the hold noise deck on the extracted sampler of the 7a0f9b7 sign-off run then ended within 3.5 uV
+   at every corner and at ss_hot with reltol 5e-5, with no transient fall-back and the noise within
+   0.02 % of before (441.865 uV at ss_hot). The loop bench gave pm_dm and pm_cm within 0.01 deg of
+   the README's figures at every corner (signoff sim of the loop bench, one run folder each); the
+   differential loop's phase at 10 kHz moved by 0.9 deg, the 1 Gohm ties against the capacitors.
 
 Model noise drawn near the middle for every small seed
    Cause: the first draw of the model's ``$random`` from a small seed lies near 0.5 whatever the

@@ -89,13 +89,17 @@ set tie_gp = "$&next_gp"
 set tie_gn = "$&next_gn"
 
 * secant steps on the gate ties, as in the loop bench.
-* A side within 10 uV of its target keeps its tie; a slope that is not clearly positive (a tie that
-* did not move, or rounding noise near the answer) gives a unit step; and the last op takes the pair
-* of ties with the least summed miss, so that a wild step late in the search cannot be kept.
+* A side within 10 uV of its target keeps its tie. A slope is measured only over a step of more than
+* 100 uV, where the few microvolts of rounding noise in a miss cannot spoil it, and must lie between
+* 0.01 and 4 (the node divides between its tie and the leakage, so the slope lies near or below 1);
+* otherwise the last measured slope, at first 1, is used. The last op takes the pair of ties with the
+* least summed miss, so that a step that goes astray late in the search cannot be kept.
 set best_tie_gp = "$last_tie_gp"
 set best_tie_gn = "$last_tie_gn"
 let best_size = abs(miss_gp) + abs(miss_gn)
 set best_size = "$&best_size"
+set slope_gp = 1
+set slope_gn = 1
 repeat 6
 alter vtiegp dc = $tie_gp
 alter vtiegn dc = $tie_gn
@@ -110,12 +114,16 @@ set best_size = "$&size"
 end
 let step_gp = $tie_gp - $last_tie_gp
 let step_gn = $tie_gn - $last_tie_gn
-let slope_gp = (miss_gp - ($last_miss_gp)) / (step_gp + (abs(step_gp) lt 1e-9))
-let slope_gn = (miss_gn - ($last_miss_gn)) / (step_gn + (abs(step_gn) lt 1e-9))
-let slope_gp = slope_gp * (slope_gp gt 0.01) + (slope_gp le 0.01)
-let slope_gn = slope_gn * (slope_gn gt 0.01) + (slope_gn le 0.01)
+let measured_gp = (miss_gp - ($last_miss_gp)) / (step_gp + (abs(step_gp) lt 1e-9))
+let measured_gn = (miss_gn - ($last_miss_gn)) / (step_gn + (abs(step_gn) lt 1e-9))
+let trusted_gp = (abs(step_gp) gt 1e-4) * (measured_gp gt 0.01) * (measured_gp lt 4)
+let trusted_gn = (abs(step_gn) gt 1e-4) * (measured_gn gt 0.01) * (measured_gn lt 4)
+let slope_gp = trusted_gp * measured_gp + (1 - trusted_gp) * $slope_gp
+let slope_gn = trusted_gn * measured_gn + (1 - trusted_gn) * $slope_gn
 let next_gp = $tie_gp - (abs(miss_gp) ge 1e-5) * miss_gp / slope_gp
 let next_gn = $tie_gn - (abs(miss_gn) ge 1e-5) * miss_gn / slope_gn
+set slope_gp = "$&slope_gp"
+set slope_gn = "$&slope_gn"
 set last_tie_gp = "$tie_gp"
 set last_tie_gn = "$tie_gn"
 set last_miss_gp = "$&miss_gp"
