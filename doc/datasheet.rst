@@ -641,8 +641,12 @@ clamp((y* - y) / settle_tau_s, -slew_v_per_s, +slew_v_per_s).
        the operating point of a settled track. The floating nodes (boosted gates, CMFB nodes) are held
        at their transient values through noiseless resistors for that operating point.
    * - noise_hold_v
-     - .noise of the differential output at the operating point of a settled hold, tied in the same
-       way, weighted by the gain from the outputs to the plates of the next stage, which samples them.
+     - .noise of the differential output at the operating point of a settled hold, weighted by the
+       gain from the outputs to the plates of the next stage, which samples them. The summing nodes are
+       held at their transient values through noiseless resistors that follow half the differential
+       output, so that the differential loop is closed at DC as the capacitors close it above a few
+       hundred hertz (since commit 84d531d; the parameters below come from the run named there, made
+       with ties to fixed voltages, and the hold noise moved by less than 0.02 % in trial runs).
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the sampled
 noise of the model is an estimate from .noise of the track phase and the hold phase. Every SNDR of
