@@ -645,8 +645,9 @@ clamp((y* - y) / settle_tau_s, -slew_v_per_s, +slew_v_per_s).
        gain from the outputs to the plates of the next stage, which samples them. The summing nodes are
        held at their transient values through noiseless resistors that follow half the differential
        output, so that the differential loop is closed at DC as the capacitors close it above a few
-       hundred hertz (since commit 84d531d; the parameters below come from the run named there, made
-       with ties to fixed voltages, and the hold noise moved by less than 0.02 % in trial runs).
+       hundred hertz (since commit 84d531d). The parameters below come from the sign-off run of commit
+       70a7fe4, made with ties to fixed voltages; with the new ties the hold noise deck, run alone on
+       that run's extracted sampler at each corner, moved by less than 0.02 %.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the sampled
 noise of the model is an estimate from .noise of the track phase and the hold phase. Every SNDR of

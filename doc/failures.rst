@@ -740,23 +740,24 @@ Hold operating point lost when .op falls back to a transient
    Cause: in hold the OTA is open at DC (the flip-around capacitors are open), and the summing nodes
    were tied to fixed voltages through 1 Gohm, so .op had to find a differential input that keeps the
    output off the rails. At some ties the gmin and source stepping of .op failed and ngspice fell back
-   to its transient operating point, which ends 10 us in, far from DC with 1 Gohm ties, and which
-   also takes vstartgate at its transient start value, closing the start tie. The summing nodes then
-   came out 99 mV to 114 mV off, and the plain secant steps of the tie search, which also divided by
-   the few microvolts of rounding noise near the answer, carried such a state into the result. On
-   the project's CI run of commit 7a0f9b7 the hold noise deck at ss_hot ended with a summing node
-   48.553 mV off and the model bench stopped; here the same deck had ended 3 uV off. The fall-back was
-   seen here in that deck at ss_hot with reltol lowered to 5e-5, which ended 2.06 mV off after the
-   first fix below alone. Fix: in the hold noise deck and the loop bench each summing-node tie follows
-   half the differential output, shifted by the DC source that the search sets, so that the ties
-   close the differential loop at DC while their common mode stays fixed; and in those two decks and
-   the track noise deck the search keeps a tie within 10 uV, measures a slope only over a step of
-   more than 100 uV and between 0.01 and 4, and ends on the ties with the least miss. Trial runs of
-   the hold noise deck on the extracted sampler of the 7a0f9b7 sign-off run then ended within 3.5 uV
-   at every corner and at ss_hot with reltol 5e-5, with no transient fall-back and the noise within
-   0.02 % of before (441.865 uV at ss_hot). The loop bench gave pm_dm and pm_cm within 0.01 deg of
-   the README's figures at every corner (signoff sim of the loop bench, one run folder each); the
-   differential loop's phase at 10 kHz moved by 0.9 deg, the 1 Gohm ties against the capacitors.
+   to its transient operating point, which ends 10 us in, far from DC with 1 Gohm ties, and which also
+   takes vstartgate at its transient start value, closing the start tie. The summing nodes then came
+   out 99 mV to 114 mV off, and the plain secant steps of the tie search, which also divided by the
+   few microvolts of rounding noise near the answer, carried such a state into the result. On the
+   project's CI run of commit 7a0f9b7 the hold noise deck at ss_hot ended with a summing node 48.553
+   mV off and the model bench stopped; in the sign-off run of 70a7fe4 here it had ended 3 uV off. The
+   fall-back was seen here in that deck at ss_hot with reltol lowered to 5e-5, which ended 2.06 mV off
+   with the new search below and the old fixed ties. Fix: in the hold noise deck and the loop bench
+   each summing-node tie follows half the differential output, shifted by the DC source that the
+   search sets, so that the ties close the differential loop at DC while their common mode stays
+   fixed; and in those two decks and the track noise deck the search keeps a tie within 10 uV,
+   measures a slope only over a step of more than 100 uV and between 0.01 and 4, and ends on the ties
+   with the least miss. Trial runs of the hold noise deck on the extracted sampler of the 70a7fe4
+   sign-off run then ended within 3.5 uV at every corner and at ss_hot with reltol 5e-5, with no
+   transient fall-back and the noise within 0.02 % of before (441.865 uV at ss_hot). The loop bench
+   gave pm_dm and pm_cm within 0.01 deg of the README's figures at every corner (signoff sim of the
+   loop bench, one run folder each); the differential loop's phase at 10 kHz moved by 0.9 deg, the 1
+   Gohm ties against the capacitors.
 
 Model noise drawn near the middle for every small seed
    Cause: the first draw of the model's ``$random`` from a small seed lies near 0.5 whatever the
