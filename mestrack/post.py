@@ -203,7 +203,8 @@ def charged_nodes(text):
     return charged
 
 
-def rampup(run, deck):
+def rampup(run, deck, expected=0.4):
+    """started is 1 when every held sample after the ramp lies within 4 mV of the constant input."""
     if charged := charged_nodes(deck.read_text()):
         raise BenchError(f"{deck.name} starts from charged nodes: {', '.join(charged)}")
     edges = run.falling_edges()
@@ -213,9 +214,10 @@ def rampup(run, deck):
         raise BenchError(f"only {reads.size} held samples after {start * 1e9:.0f} ns")
     held = run.differential("outp", "outn", reads)
     common = (run.at("outp", reads) + run.at("outn", reads)) / 2 - run.vdd / 2
-    worst_sample = numpy.max(numpy.abs(held - 0.4))
+    worst_sample = numpy.max(numpy.abs(held - expected))
     worst_common = numpy.max(numpy.abs(common))
-    print(f"rampup: {reads.size} held samples, worst {worst_sample * 1e3:.2f} mV from 0.4 V, common mode within {worst_common * 1e3:.2f} mV of vdd/2")
+    print(f"rampup: {reads.size} held samples, worst {worst_sample * 1e3:.2f} mV from {expected:g} V, "
+          f"common mode within {worst_common * 1e3:.2f} mV of vdd/2")
     print(f"started = {int(worst_sample < 4e-3 and worst_common < 20e-3)}")
 
 
@@ -227,7 +229,8 @@ def offset(run):
     print(f"offset_mv = {held[-1] * 1e3:.4f}")
 
 
-BENCHES = {"fft": fft, "step": step, "droop": droop, "rampup": rampup, "offset": offset}
+BENCHES = {"fft": fft, "step": step, "droop": droop, "rampup": rampup, "rampup_zero": rampup, "offset": offset}
+RAMPUP_INPUTS = {"rampup": 0.4, "rampup_zero": 0.0}
 
 
 def main(argv=None):
@@ -242,8 +245,8 @@ def main(argv=None):
     deck = Path(folder) / "run.sp"
     try:
         run = Run(folder, float(vdd))
-        if argv[0] == "rampup":
-            rampup(run, deck)
+        if argv[0] in RAMPUP_INPUTS:
+            rampup(run, deck, RAMPUP_INPUTS[argv[0]])
         else:
             BENCHES[argv[0]](run)
     except (raw.RawError, OSError) as error:
