@@ -1,4 +1,4 @@
-.subckt cmfb vdd vss outp outn cmc vocm vcms vbp vbnc p1e p1eb p1 p1b p2 p2b
+.subckt cmfb vdd vss outp outn cmc cmhigh vocm vcms vbp vbnc p1e p1eb p1 p1b p2 p2b
 
 * sensing capacitors
 xcsp outp sense cap_cmim w=16.33u l=16.33u  ; 0.4 pF, so a femtocoulomb left on sense moves the common mode by under 1.5 mV
@@ -52,6 +52,17 @@ xcwake wakeb vdd cap_cmim w=3u l=3u  ; holds wakeb at the supply against the clo
 xwaken wake wakeb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xwakep wake wakeb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclamp lag wake erd vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; holds the lag capacitor just below erd, on lag because cmc must stay light
+
+* common-mode overload detector
+* cmhigh rises while sense sits more than about 0.1 V above vcms, far outside normal operation, and
+* turns on the ota's lift sources.
+xovtail ovtail vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 10 uA
+xovsense ovd sense ovtail ovtail sg13_lv_pmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; eight times the reference side, so the trip sits well above balance
+xovref ovm vcms ovtail ovtail sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xovdiode ovm ovm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xovmirror ovd ovm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xovn cmhigh ovd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; ovd idles near sense plus a threshold, so the nmos must outpull the pmos from there
+xovp cmhigh ovd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * lag-lead load on cmc
 * The dc gain of 26 to 28 dB divides the static common-mode error, while above 4 MHz the 4 kohm leg

@@ -1,4 +1,4 @@
-.subckt ota vdd vss inp inn outp outn cmc p1 p1b vbp vbpc vbn vbnc
+.subckt ota vdd vss inp inn outp outn cmc cmhigh p1 p1b vbp vbpc vbn vbnc
 
 * tail
 xtail1 tail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u  ; eight load units, 160 uA, so each miller capacitor slews at 80 uA
@@ -71,6 +71,18 @@ xsharep1 foldp cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 xsharen1 foldn cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsharen2 foldn cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsharep2 foldp cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* lift sources, on in track while cmhigh is up
+* Once the outputs have reached the supply, every hold lifts the summing nodes past the input pair's
+* range, and in track the shares on cmc free only 20 uA a side, too little to bring the first stage
+* back within a track at ss_cold. The lift works in track only, so its overshoot never reaches the
+* summing nodes through Cs.
+xliftsrcp liftp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u  ; 120 uA
+xlifttrackp liftgp p1 liftp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xliftp foldp cmhigh liftgp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xliftsrcn liftn vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+xlifttrackn liftgn p1 liftn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xliftn foldn cmhigh liftgn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * hold-phase sinks
 * In hold the summing nodes sit about 80 mV below vcmi, and the longer tail vsd adds about 1 uA a side.

@@ -9,9 +9,9 @@ vsrc vdd 0 pwl(0 0 1u {vdd})
 iin 0 ibias pwl(0 0 1u 20u)
 rin ibias 0 1meg
 xbias vdd 0 ibias vcmi vocm vcms vbp vbpc vbn vbnc bias
-xota vdd 0 sn sp outp outn cmc p1 p1b vbp vbpc vbn vbnc ota
+xota vdd 0 sn sp outp outn cmc cmhigh p1 p1b vbp vbpc vbn vbnc ota
 * the bench has no early phase, so p1 stands for p1e
-xcmfb vdd 0 outp outn cmc vocm vcms vbp vbnc p1 p1b p1 p1b p2 p2b cmfb
+xcmfb vdd 0 outp outn cmc cmhigh vocm vcms vbp vbnc p1 p1b p1 p1b p2 p2b cmfb
 
 * phases from bench inverters so that they follow the supply
 vclk1 c1 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)

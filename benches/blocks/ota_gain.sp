@@ -11,7 +11,7 @@ xbias vdd 0 ibias vcmi vocm vcms vbp vbpc vbn vbnc bias
 vinp inp vcmi dc 0 ac 0.5
 vinn inn vcmi dc 0 ac 0.5 180
 vsup vdd vota dc 0
-xota vota 0 inp inn outp outn cmc 0 vdd vbp vbpc vbn vbnc ota
+xota vota 0 inp inn outp outn cmc 0 0 vdd vbp vbpc vbn vbnc ota
 
 * full load: next stage, flipped sampling capacitor and cmfb sensing capacitors
 xlp outp 0 cap_cmim w=31.6u l=31.6u

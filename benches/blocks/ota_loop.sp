@@ -8,8 +8,8 @@ vdd vdd 0 {vdd}
 iin 0 ibias 20u
 rin ibias 0 1meg
 xbias vdd 0 ibias vcmi vocm vcms vbp vbpc vbn vbnc bias
-xota vdd 0 gn gp outp outn cmc 0 vdd vbp vbpc vbn vbnc ota
-xcmfb vdd 0 outp outn cmf vocm vcms vbp vbnc 0 vdd 0 vdd vdd 0 cmfb
+xota vdd 0 gn gp outp outn cmc cmhigh 0 vdd vbp vbpc vbn vbnc ota
+xcmfb vdd 0 outp outn cmf cmhigh vocm vcms vbp vbnc 0 vdd 0 vdd vdd 0 cmfb
 
 * flip-around network with the switch estimate
 xfp outp xpr 0 rppd w=2u l=1u b=0

@@ -10,8 +10,8 @@ iin 0 ibias 20u
 rin ibias 0 1meg
 xbias vdd 0 ibias vcmi vocm vcms vbp vbpc vbn vbnc bias
 vsup vdd vota dc 0
-xota vota 0 sn sp outp outn cmc p1 p1b vbp vbpc vbn vbnc ota
-xcmfb vdd 0 outp outn cmc vocm vcms vbp vbnc p1e p1eb p1 p1b p2 p2b cmfb
+xota vota 0 sn sp outp outn cmc cmhigh p1 p1b vbp vbpc vbn vbnc ota
+xcmfb vdd 0 outp outn cmc cmhigh vocm vcms vbp vbnc p1e p1eb p1 p1b p2 p2b cmfb
 
 * phases, twelve cycles and a hold stretched to 160 ns
 vp1 p1 0 pwl(0 {vdd} 12.85n {vdd} 12.95n 0 24.8n 0 24.9n {vdd} 37.85n {vdd} 37.95n 0 49.8n 0 49.9n {vdd} 62.85n {vdd} 62.95n 0 74.8n 0 74.9n {vdd} 87.85n {vdd} 87.95n 0 99.8n 0 99.9n {vdd} 112.85n {vdd} 112.95n 0 124.8n 0 124.9n {vdd} 137.85n {vdd} 137.95n 0 149.8n 0 149.9n {vdd} 162.85n {vdd} 162.95n 0 174.8n 0 174.9n {vdd} 187.85n {vdd} 187.95n 0 199.8n 0 199.9n {vdd} 212.85n {vdd} 212.95n 0 224.8n 0 224.9n {vdd} 237.85n {vdd} 237.95n 0 249.8n 0 249.9n {vdd} 262.85n {vdd} 262.95n 0 274.8n 0 274.9n {vdd} 287.85n {vdd} 287.95n 0 299.8n 0 299.9n {vdd} 312.85n {vdd} 312.95n 0)
