@@ -40,10 +40,13 @@ Block diagram
      - Bottom-plate switches to vcmi, flip-around switches from the plates to the outputs and the
        output reset switch.
    * - ota
-     - Two-stage fully differential amplifier. Its first-stage outputs are shorted during p1.
+     - Two-stage fully differential amplifier. Its first-stage outputs are shorted during p1, and
+       two lift sources on its fold nodes, switched by cmhigh during track, bring the outputs down
+       when they have reached the supply.
    * - cmfb
-     - Switched-capacitor sensing with a level shift to vcmi and a PMOS-input error amplifier of
-       finite gain.
+     - Switched-capacitor sensing with a level shift to vcmi, a PMOS-input error amplifier of
+       finite gain, and a comparator that raises cmhigh while the output common mode lies more than
+       about 0.1 V above vocm.
    * - bias
      - Mirrors of ibias, and the vcmi and vocm dividers of kit resistors, decoupled by cap_cmim.
 
@@ -219,9 +222,9 @@ outputs. The generator is static, so a stopped clock holds its phase.
 The delays below are read from the fft bench of the same sign-off run at each corner, as the median
 over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vdd/2.
 
-.. begin generated phases, written by tools/datasheet.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated phases, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Phase edges after the clk edge that starts them (ps), fft bench, sign-off run of commit 70a7fe4 on 2026-12-25
+.. list-table:: Phase edges after the clk edge that starts them (ps), fft bench, sign-off run of commit e779293 on 2026-12-26
    :header-rows: 1
 
    * - Edge
@@ -235,14 +238,14 @@ over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vd
      - 208
      - 106
    * - p1 falls
-     - 293
-     - 414
-     - 407
-     - 225
+     - 296
+     - 417
+     - 411
+     - 227
    * - p2 rises
      - 532
      - 792
-     - 776
+     - 777
      - 400
    * - p2 falls
      - 1123
@@ -255,10 +258,10 @@ over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vd
      - 340
      - 179
    * - p1 rises
-     - 1795
-     - 2877
-     - 2830
-     - 1283
+     - 1799
+     - 2883
+     - 2837
+     - 1286
 
 .. end generated phases
 
@@ -278,15 +281,15 @@ The netlist column states what was simulated. The extracted core is the sampler 
 extracted layout with the other blocks as schematics. A figure that a run did not print is shown as
 not measured, and one whose run is absent as not run.
 
-.. begin generated run, written by tools/datasheet.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated run, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
-The figures below come from the sign-off run of commit 70a7fe4 on 2026-12-25, with the sampler simulated from its extracted layout and the other blocks from their schematics. Its verdict was SIGNOFF OPEN.
+The figures below come from the sign-off run of commit e779293 on 2026-12-26, with the sampler simulated from its extracted layout and the other blocks from their schematics. Its verdict was SIGNOFF OPEN.
 
 .. end generated run
 
-.. begin generated characteristics, written by tools/datasheet.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated characteristics, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Electrical characteristics, sign-off run of commit 70a7fe4 on 2026-12-25
+.. list-table:: Electrical characteristics, sign-off run of commit e779293 on 2026-12-26
    :header-rows: 1
    :widths: 8 26 10 8 10 5 12 9 12
 
@@ -319,17 +322,17 @@ The figures below come from the sign-off run of commit 70a7fe4 on 2026-12-25, wi
      - met
    * - sfdr
      - SFDR, 1.0 Vpp differential at 8.125 MHz, 40 MS/s
-     - 68.11 (ss_cold)
-     - 102.1
-     - 102.1 (tt)
+     - 68.15 (ss_cold)
+     - 101.9
+     - 101.9 (tt)
      - dBc
      - at least 60
      - extracted core
      - met
    * - settling
      - Differential output error 10 ns into hold after a full-scale step
-     - 0.0057 (tt)
-     - 0.0057
+     - 0.0058 (tt)
+     - 0.0058
      - 0.14 (ss_cold)
      - mV
      - at most 0.5
@@ -337,45 +340,45 @@ The figures below come from the sign-off run of commit 70a7fe4 on 2026-12-25, wi
      - met
    * - droop
      - Differential hold droop over 200 ns
-     - 0.0014 (ff_hot)
+     - 0.0015 (ff_hot)
      - n/a
-     - 0.0014 (ff_hot)
+     - 0.0015 (ff_hot)
      - mV
      - at most 2
      - extracted core
      - met
    * - offset
      - Differential output offset, mean and 3 sigma, no trim (mean and 3sigma of 30 samples)
-     - -8.684
-     - -0.7237
-     - 7.237
+     - -8.582
+     - -0.6802
+     - 7.222
      - mV
      - at least -10, at most 10
      - extracted core
      - met
    * - pm_dm
      - OTA differential loop phase margin in hold
-     - 59.83 (ss_cold)
-     - 82.75
-     - 86.28 (ss_hot)
+     - 59.68 (ss_cold)
+     - 82.57
+     - 86.12 (ss_hot)
      - deg
      - at least 55
      - extracted core
      - met
    * - pm_cm
      - OTA common-mode loop phase margin in hold
-     - 60.18 (ff_hot)
-     - 64.83
-     - 73.02 (ss_cold)
+     - 61.24 (ff_hot)
+     - 65.62
+     - 73.97 (ss_cold)
      - deg
      - at least 55
      - extracted core
      - met
    * - power
      - Supply power at 40 MS/s
-     - 2.445 (tt)
-     - 2.445
-     - 2.445 (tt)
+     - 2.457 (tt)
+     - 2.457
+     - 2.457 (tt)
      - mW
      - at most 3
      - extracted core
@@ -391,9 +394,9 @@ The figures below come from the sign-off run of commit 70a7fe4 on 2026-12-25, wi
      - met
    * - model_agreement
      - Model SFDR with noise off against transistors, 8.125 MHz
-     - 0.681 (tt)
-     - 0.681
-     - 0.681 (tt)
+     - 0.988 (tt)
+     - 0.988
+     - 0.988 (tt)
      - dB
      - at most 1.5
      - model
@@ -401,17 +404,26 @@ The figures below come from the sign-off run of commit 70a7fe4 on 2026-12-25, wi
    * - model_sndr
      - Model SNDR at 19.0625 MHz, 128 points
      - 61.32 (ff_hot)
-     - 65.4
+     - 65.39
      - 66.24 (ss_cold)
      - dB
      - at least 58 (stretch)
      - model
      - met (stretch)
+   * - startup_zero
+     - Held samples within 4 mV of zero and common mode within 20 mV of vdd/2 after ramp-up with zero input
+     - 1 (tt)
+     - 1
+     - 1 (tt)
+     -  
+     - at least 1
+     - extracted core
+     - met
    * - settling_mismatch
-     - Differential output error 10 ns into hold after a full-scale step, mismatch samples (mean and range of 14 of 30 samples)
-     - 0.0043
-     - 0.008007
-     - 0.0146
+     - Differential output error 10 ns into hold after a full-scale step, mismatch samples (mean and range of 13 of 30 samples)
+     - 0.0046
+     - 0.007631
+     - 0.0173
      - mV
      - at most 0.5
      - extracted core
@@ -431,22 +443,25 @@ The rows are measured as follows.
 * Offset is the held differential output with zero input over 30 fixed-seed mismatch samples.
 * Startup is 1 when, after a 1 us supply ramp from 0 V, the output common mode is within 20 mV of
   vdd/2 and every held sample of the last 200 ns is within 4 mV of a 0.4 V differential input.
+  The input is the 8.125 MHz sine during the ramp and the constant 0.4 V over the last 200 ns.
+  startup_zero makes the same ramp with both inputs at vdd/2 throughout and asks every held sample
+  of the last 200 ns to lie within 4 mV of zero.
 
-.. begin generated figure_spectrum, written by tools/plots.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated figure_spectrum, written by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/spectrum.png
    :width: 90%
 
-   Output spectrum, 64 coherent held samples of a 1.0 Vpp differential sine at 8.125 MHz. Generated by tools/plots.py from the sign-off run of commit 70a7fe4 on 2026-12-25, fft bench at tt and at ss_cold, the corner of least SFDR, extracted core.
+   Output spectrum, 64 coherent held samples of a 1.0 Vpp differential sine at 8.125 MHz. Generated by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, fft bench at tt and at ss_cold, the corner of least SFDR, extracted core.
 
 .. end generated figure_spectrum
 
-.. begin generated figure_settling, written by tools/plots.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated figure_settling, written by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/settling.png
    :width: 90%
 
-   Differential output error against its final value over the first 12 ns of each measured hold, with the 0.5 mV limit dotted and the 10 ns read marked. Generated by tools/plots.py from the sign-off run of commit 70a7fe4 on 2026-12-25, step bench at tt, ss_cold, ss_hot, ff_hot, extracted core.
+   Differential output error against its final value over the first 12 ns of each measured hold, with the 0.5 mV limit dotted and the 10 ns read marked. Generated by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, step bench at tt, ss_cold, ss_hot, ff_hot, extracted core.
 
 .. end generated figure_settling
 
@@ -467,9 +482,9 @@ The junction figure is the largest forward bias of any source or drain junction.
 project's own row, limited to 300 mV because the isolated p-wells of the boosted devices form a
 parasitic NPN with their n-well ring.
 
-.. begin generated stress, written by tools/datasheet.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated stress, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Oxide stress and junction bias, sign-off run of commit 70a7fe4 on 2026-12-25
+.. list-table:: Oxide stress and junction bias, sign-off run of commit e779293 on 2026-12-26
    :header-rows: 1
    :widths: 8 20 9 7 9 5 9 19 7 9
 
@@ -485,113 +500,133 @@ parasitic NPN with their n-well ring.
      - Status
    * - stress_fft
      - Least margin below supply plus 30 mV over every sg13_lv device, fft bench
-     - 2.352 (ss_cold)
-     - 8.614
-     - 12.74 (ff_hot)
+     - 2.444 (ss_cold)
+     - 8.622
+     - 12.87 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1076 V at 2087.676 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1076 V at 837.676 ns, at ss_cold
      - extracted core
      - met
    * - stress_step
      - Least stress margin, step bench
-     - 2.733 (ss_cold)
-     - 8.637
+     - 2.621 (ss_cold)
+     - 8.655
      - 11.87 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1073 V at 485.172 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1074 V at 485.172 ns, at ss_cold
      - extracted core
      - met
    * - stress_droop
      - Least stress margin, droop bench
-     - 2.511 (ss_cold)
-     - 8.647
-     - 12.74 (ff_hot)
+     - 2.631 (ss_cold)
+     - 8.644
+     - 12.85 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1075 V at 340.173 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1074 V at 62.677 ns, at ss_cold
      - extracted core
      - met
    * - stress_rampup
      - Least stress margin through supply ramp-up
-     - 2.696 (ss_cold)
-     - 8.63
-     - 12.67 (ff_hot)
+     - 2.826 (ss_cold)
+     - 8.653
+     - 12.77 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1073 V at 1412.674 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1072 V at 1012.674 ns, at ss_cold
      - extracted core
      - met
    * - stress_offset
      - Least stress margin, mismatch samples (mean and range of 30 of 30 samples)
-     - 7.949
-     - 8.75
-     - 9.561
+     - 7.754
+     - 8.645
+     - 9.433
      - mV
      - at least 0
-     - xload.xclock.xtracktopn gb +1.2221 V at 13.062 ns, at tt_sample_19
+     - xload.xclock.xtracktopn gb +1.2222 V at 13.044 ns, at tt_sample_1
      - extracted core
      - met
    * - stress_model
      - Least stress margin in the block simulations behind the model
-     - 2.451 (ss_cold)
-     - 8.553
+     - 2.34 (ss_cold)
+     - 8.558
      - 11.87 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1075 V at 662.676 ns in the transfer block, at ss_cold
+     - xload.xclock.xearlyn ds +1.1077 V at 337.677 ns in the transfer block, at ss_cold
      - extracted core, model's block decks
      - met
    * - junction_fft
      - Largest forward bias of any source or drain junction, fft bench
      - 186.9 (ss_hot)
-     - 228.5
-     - 308 (ss_cold)
+     - 228.7
+     - 307.4 (ss_cold)
      - mV
      - at most 300
-     - xdut.xsampler.x20 bs +0.3080 V at 13.548 ns, at ss_cold
+     - xdut.xsampler.x20 bs +0.3074 V at 13.549 ns, at ss_cold
      - extracted core
      - missed, open item
    * - junction_step
      - Largest forward bias of any source or drain junction, step bench
      - 193.6 (ss_hot)
-     - 246.6
-     - 246.6 (tt)
+     - 246
+     - 246 (tt)
      - mV
      - at most 300
-     - xdut.xsampler.x20 bs +0.2466 V at 13.241 ns, at tt
+     - xdut.xsampler.x20 bs +0.2460 V at 13.241 ns, at tt
      - extracted core
      - met
    * - junction_droop
      - Largest forward bias of any source or drain junction, droop bench
-     - 193.4 (ss_hot)
-     - 246.3
-     - 246.3 (tt)
+     - 193.5 (ss_hot)
+     - 245.8
+     - 245.8 (tt)
      - mV
      - at most 300
-     - xdut.xsampler.x0 bd +0.2463 V at 13.241 ns, at tt
+     - xdut.xsampler.x0 bd +0.2458 V at 13.240 ns, at tt
      - extracted core
      - met
    * - junction_rampup
      - Largest forward bias of any source or drain junction through supply ramp-up
-     - 218.5 (ff_hot)
-     - 339.2
-     - 339.2 (tt)
+     - 218.6 (ff_hot)
+     - 340.2
+     - 340.2 (tt)
      - mV
      - at most 300
-     - xdut.xsampler.x0 bs +0.3392 V at 345.742 ns, at tt
+     - xdut.xsampler.x0 bs +0.3402 V at 345.542 ns, at tt
      - extracted core
      - missed, open item
+   * - junction_rampup_zero
+     - Largest forward bias of any source or drain junction through supply ramp-up, zero input
+     - 168 (ff_hot)
+     - 198.3
+     - 282.6 (ss_cold)
+     - mV
+     - at most 300
+     - xdut.xsampler.x39 sb +0.2826 V at 495.333 ns, at ss_cold
+     - extracted core
+     - met
+   * - stress_rampup_zero
+     - Least stress margin through supply ramp-up with zero differential input
+     - 2.543 (ss_cold)
+     - 8.648
+     - 12.76 (ff_hot)
+     - mV
+     - at least 0
+     - xload.xclock.xearlyn ds +1.1075 V at 1137.678 ns, at ss_cold
+     - extracted core
+     - met
 
 .. end generated stress
 
-.. begin generated figure_stress, written by tools/plots.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated figure_stress, written by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/stress.png
    :width: 90%
 
-   Terminal voltages of the device with the least stress margin of the run, and the pair that the stress monitor names against the corner's supply plus 30 mV (dashed). Generated by tools/plots.py from the sign-off run of commit 70a7fe4 on 2026-12-25, fft bench at ss_cold, xload.xclock.xearlyn ds at 2087.676 ns, 2.35 mV below the limit of 1.110 V, extracted core.
+   Terminal voltages of the device with the least stress margin of the run, and the pair that the stress monitor names against the corner's supply plus 30 mV (dashed). Generated by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, fft bench at ss_cold, xload.xclock.xearlyn ds at 837.676 ns, 2.44 mV below the limit of 1.110 V, extracted core.
 
 .. end generated figure_stress
 
@@ -645,9 +680,7 @@ clamp((y* - y) / settle_tau_s, -slew_v_per_s, +slew_v_per_s).
        gain from the outputs to the plates of the next stage, which samples them. The summing nodes are
        held at their transient values through noiseless resistors that follow half the differential
        output, so that the differential loop is closed at DC as the capacitors close it above a few
-       hundred hertz (since commit 84d531d). The parameters below come from the sign-off run of commit
-       70a7fe4, made with ties to fixed voltages; with the new ties the hold noise deck, run alone on
-       that run's extracted sampler at each corner, moved by less than 0.02 %.
+       hundred hertz.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the sampled
 noise of the model is an estimate from .noise of the track phase and the hold phase. Every SNDR of
@@ -670,9 +703,9 @@ runs on those parameters, for example for the 128-point record with noise:
 
     python3 -m mestrack.model RUN/parameters.json RUN/again --frequency 19.0625e6 --points 128 --cycles 61 --noise
 
-.. begin generated model_parameters, written by tools/datasheet.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated model_parameters, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Model parameters, sign-off run of commit 70a7fe4 on 2026-12-25
+.. list-table:: Model parameters, sign-off run of commit e779293 on 2026-12-26
    :header-rows: 1
 
    * - Parameter
@@ -683,10 +716,10 @@ runs on those parameters, for example for the 128-point record with noise:
      - ff_hot
    * - transfer0
      - transfer
-     - -0.0001648
-     - -0.0001714
+     - -0.000165
+     - -0.0001718
      - -0.0001256
-     - -0.0001601
+     - -0.00016
    * - transfer1
      - transfer
      - 0.9988
@@ -695,46 +728,46 @@ runs on those parameters, for example for the 128-point record with noise:
      - 0.9977
    * - transfer2
      - transfer
-     - -5.583e-06
-     - 0.0003632
-     - -1.05e-05
-     - -0.0002233
+     - 1.672e-06
+     - 0.0003688
+     - -1.405e-05
+     - -0.0002254
    * - transfer3
      - transfer
-     - -7.804e-05
-     - -0.01854
-     - -0.0004654
-     - 0.00122
+     - -6.446e-05
+     - -0.01855
+     - -0.0004398
+     - 0.001233
    * - transfer4
      - transfer
-     - 3.306e-05
-     - -0.0007101
-     - 9.342e-05
-     - 0.001179
+     - 4.986e-06
+     - -0.0007232
+     - 0.0001139
+     - 0.001189
    * - transfer5
      - transfer
-     - -1.357e-05
-     - 0.04262
-     - -0.0001207
-     - -0.006397
+     - -5.246e-05
+     - 0.04266
+     - -0.000184
+     - -0.006458
    * - track\_tau\_s
      - track
      - 1.049e-10
-     - 1.3e-10
-     - 1.328e-10
-     - 9.533e-11
+     - 1.299e-10
+     - 1.327e-10
+     - 9.532e-11
    * - track\_tau\_linear\_per\_v
      - track
-     - 0.04579
-     - 0.09775
-     - 0.07909
-     - 0.04438
+     - 0.0457
+     - 0.09746
+     - 0.07917
+     - 0.04433
    * - track\_tau\_square\_per\_v2
      - track
-     - 0.03204
-     - 0.1091
-     - 0.08553
-     - -0.02534
+     - 0.032
+     - 0.109
+     - 0.08671
+     - -0.02529
    * - sample\_delay\_s
      - track
      - 1.447e-10
@@ -743,34 +776,34 @@ runs on those parameters, for example for the 128-point record with noise:
      - 1.065e-10
    * - hold\_delay\_s
      - settling
-     - 8.257e-10
-     - 1.925e-09
-     - 1.185e-09
-     - 8.181e-10
+     - 8.287e-10
+     - 1.929e-09
+     - 1.189e-09
+     - 8.203e-10
    * - slew\_v\_per\_s
      - settling
      - 2.63e+08
-     - 2.199e+08
-     - 2.237e+08
-     - 2.777e+08
+     - 2.197e+08
+     - 2.234e+08
+     - 2.772e+08
    * - settle\_tau\_s
      - settling
-     - 7.687e-10
-     - 9.483e-10
-     - 8.555e-10
-     - 8.351e-10
+     - 7.697e-10
+     - 9.472e-10
+     - 8.545e-10
+     - 8.345e-10
    * - droop\_v\_per\_s
      - settling
-     - -1.724
-     - 2.62
-     - -0.9795
-     - -7.594
+     - -1.685
+     - 2.784
+     - -1.053
+     - -7.753
    * - droop\_per\_s
      - settling
-     - -0.8696
-     - 2.586
-     - 0.5
-     - -15.02
+     - -0.7856
+     - 2.654
+     - 0.6033
+     - -15.28
    * - noise\_track\_v
      - noise_track
      - 8.503e-05
@@ -779,10 +812,10 @@ runs on those parameters, for example for the 128-point record with noise:
      - 0.0001022
    * - noise\_hold\_v
      - noise_hold
-     - 0.0002108
-     - 6.241e-05
-     - 0.0001873
-     - 0.0003466
+     - 0.000211
+     - 6.24e-05
+     - 0.0001874
+     - 0.0003469
 
 .. end generated model_parameters
 
@@ -790,9 +823,9 @@ The table below sets the model's figures against the transistor benches of the s
 every corner. The model's figures are taken with noise off. Where the model bench prints no such
 figure, the model's cell says so.
 
-.. begin generated comparison, written by tools/datasheet.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated comparison, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Model against transistors, sign-off run of commit 70a7fe4 on 2026-12-25
+.. list-table:: Model against transistors, sign-off run of commit e779293 on 2026-12-26
    :header-rows: 1
    :widths: 8 30 12 16 14 6
 
@@ -804,15 +837,15 @@ figure, the model's cell says so.
      - Unit
    * - tt
      - SFDR at 8.125 MHz, noise off
-     - 102.8
-     - 102.1
-     - 0.68
+     - 102.9
+     - 101.9
+     - 0.988
      - dBc
    * - tt
      - SNDR at 8.125 MHz, noise off
-     - 102.7
-     - 101.7
-     - 1.035
+     - 102.8
+     - 101.4
+     - 1.406
      - dB
    * - tt
      - Gain
@@ -822,21 +855,21 @@ figure, the model's cell says so.
      - dB
    * - tt
      - Settling error 10 ns into hold
-     - 0.00577
-     - 0.0057
-     - 7e-05
+     - 0.00588
+     - 0.0058
+     - 8e-05
      - mV
    * - ss_cold
      - SFDR at 8.125 MHz, noise off
-     - 68.61
-     - 68.11
-     - 0.496
+     - 68.62
+     - 68.15
+     - 0.473
      - dBc
    * - ss_cold
      - SNDR at 8.125 MHz, noise off
      - 67.81
-     - 64.12
-     - 3.689
+     - 64.13
+     - 3.687
      - dB
    * - ss_cold
      - Gain
@@ -846,21 +879,21 @@ figure, the model's cell says so.
      - dB
    * - ss_cold
      - Settling error 10 ns into hold
-     - 0.1687
+     - 0.1682
      - 0.14
-     - 0.02872
+     - 0.02817
      - mV
    * - ss_hot
      - SFDR at 8.125 MHz, noise off
-     - 87.5
-     - 75.78
-     - 11.72
+     - 87.57
+     - 75.83
+     - 11.74
      - dBc
    * - ss_hot
      - SNDR at 8.125 MHz, noise off
-     - 87.46
-     - 74.79
-     - 12.67
+     - 87.51
+     - 74.85
+     - 12.66
      - dB
    * - ss_hot
      - Gain
@@ -870,21 +903,21 @@ figure, the model's cell says so.
      - dB
    * - ss_hot
      - Settling error 10 ns into hold
-     - 0.03206
-     - 0.0355
-     - -0.00344
+     - 0.03193
+     - 0.0353
+     - -0.00337
      - mV
    * - ff_hot
      - SFDR at 8.125 MHz, noise off
-     - 85.78
-     - 90.36
-     - -4.58
+     - 85.72
+     - 90.31
+     - -4.589
      - dBc
    * - ff_hot
      - SNDR at 8.125 MHz, noise off
-     - 84.03
-     - 90.24
-     - -6.213
+     - 83.97
+     - 90.19
+     - -6.223
      - dB
    * - ff_hot
      - Gain
@@ -894,20 +927,20 @@ figure, the model's cell says so.
      - dB
    * - ff_hot
      - Settling error 10 ns into hold
-     - 0.01231
+     - 0.01228
      - 0.0123
-     - 1e-05
+     - -2e-05
      - mV
 
 .. end generated comparison
 
 The model is held to the transistors at tt only, by the model_agreement row, where its SFDR lies
-0.68 dB above theirs in this run. Away from tt it is not fitted to them. Its SFDR then lies 0.5 dB
+0.99 dB above theirs in this run. Away from tt it is not fitted to them. Its SFDR then lies 0.5 dB
 above the transistors at ss_cold, 11.7 dB above at ss_hot and 4.6 dB below at ff_hot, so the
 transistor figures govern at those corners, and the model's SNDR there is an estimate. The planted
-model fault, Miller capacitors of 0.7 pF, moves the model to 93.82 dBc and the transistors to
-82.99 dBc at tt, 10.825 dB apart, which the model_agreement row refuses. The block simulations at
-ss_cold reach 331.5 mV of junction forward bias at the first hold after their start, the same case
+model fault, Miller capacitors of 0.7 pF, moves the model to 93.68 dBc and the transistors to
+83.06 dBc at tt, 10.625 dB apart, which the model_agreement row refuses. The block simulations at
+ss_cold reach 331.1 mV of junction forward bias at the first hold after their start, the same case
 as the junction_fft row (see Open items).
 
 Layout
@@ -926,9 +959,9 @@ check of the LU.b latch-up rule and the wide-metal spacing rules. The kit's LVS 
 schematic that holds isolbox devices, so the match of the extracted netlist against the schematic
 is taken from netgen, which runs before every simulation (see the open items).
 
-.. begin generated layout, written by tools/datasheet.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated layout, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Drawn core, sign-off run of commit 70a7fe4 on 2026-12-25
+.. list-table:: Drawn core, sign-off run of commit e779293 on 2026-12-26
    :header-rows: 1
    :widths: 40 60
 
@@ -941,12 +974,12 @@ is taken from netgen, which runs before every simulation (see the open items).
 
 .. end generated layout
 
-.. begin generated figure_layout, written by tools/plots.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated figure_layout, written by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/layout.png
    :width: 90%
 
-   The sampler, drawn core of mestrack, with the Cs array in the middle and a bootstrapped switch with its Cb on each side. Generated by tools/plots.py from the sign-off run of commit 70a7fe4 on 2026-12-25, drawn layers of the flattened GDS that the run extracted.
+   The sampler, drawn core of mestrack, with the Cs array in the middle and a bootstrapped switch with its Cb on each side. Generated by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, drawn layers of the flattened GDS that the run extracted.
 
 .. end generated figure_layout
 
@@ -956,7 +989,7 @@ Open items
 Every item below is open in the sign-off configuration. A row that is missed or not measured in
 the tables above is among them.
 
-.. begin generated open_items, written by tools/datasheet.py from the sign-off run of commit 70a7fe4 on 2026-12-25, edit the generator and not this block
+.. begin generated open_items, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
 
 .. list-table:: Open items
    :header-rows: 1
@@ -965,11 +998,11 @@ the tables above is among them.
    * - Item
      - State
    * - mestrack:spec:junction_fft
-     - 308.0 mV at ss_cold against the project's 300 mV (186.9 to 308.0 mV over the corners, sign-off runs of commits 1ae903c and 70a7fe4), on a finger of the n-side xmain at 13.5 ns, the first hold after the bench's start. The benches start in track from an operating point in which Cb holds little charge, so the first hold is not boosted and the p-well stays high while the plate is taken to the output (design failures, p-well of xmain forward biased at the first hold after the start). From 25 ns on the worst junction of the same run is 134.8 mV. The model bench's block simulations, which start the same way, reach 331.5 mV at ss_cold (run of 70a7fe4). A bench start that charges Cb before the first track is not made yet.
+     - 307.4 mV at ss_cold against the project's 300 mV (186.9 to 307.4 mV over the corners, sign-off run of commit e779293), on a finger of the n-side xmain at 13.5 ns, the first hold after the bench's start. The benches start in track from an operating point in which Cb holds little charge, so the first hold is not boosted and the p-well stays high while the plate is taken to the output (design failures, p-well of xmain forward biased at the first hold after the start). From 25 ns on the worst junction of the same run is 134.2 mV. The model bench's block simulations, which start the same way, reach 331.1 mV at ss_cold in the same run. A bench start that charges Cb before the first track is not made yet.
    * - mestrack:spec:junction_rampup
-     - 339.2 mV at tt against the project's 300 mV (296.8 mV at ss_cold, 267.3 at ss_hot, 218.5 at ff_hot in the design runs of commit 6898740). The p-well of xmain is forward biased against its input at the first hold of the supply ramp, at 0.41 V of supply, while the bench drives the input 47 mV below ground. Six recorded attempts in the design failures (Attempts on the junction at power-up) close ss_cold but not tt.
+     - 340.2 mV at tt against the project's 300 mV (296.0 mV at ss_cold, 267.8 at ss_hot, 218.6 at ff_hot, sign-off run of commit e779293). The p-well of xmain is forward biased against its input at the first hold of the supply ramp, at 0.41 V of supply, while the bench drives the input 47 mV below ground. Six recorded attempts in the design failures (Attempts on the junction at power-up) close ss_cold but not tt.
    * - mestrack:spec:settling_mismatch
-     - The step bench gives a figure in 14 of 30 mismatch samples at tt (0.004 to 0.014 mV); in the other 16 the held common mode at the 10 ns read lies 2 to 7.3 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
+     - The step bench gives a figure in 13 of 30 mismatch samples at tt (0.0046 to 0.0173 mV, sign-off run of commit e779293); in the other 17 the held common mode at the 10 ns read lies 2.0 to 6.8 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
    * - sampler:lvs
      - Tool: signoff's lvs check stops on every schematic that holds the kit's isolbox ("uses isolbox, which is neither a defined subcircuit nor a device of the kit"), although the kit defines isolbox as a subcircuit of its ngspice diodes.lib and signoff asks for the project's own extracted netlist of such a cell. The stand-in is signoff's own netgen match of that netlist (layout/extract.py on the drawn GDS) against the schematic, run in every spec bench, which reports that the circuits match uniquely.
    * - crossings

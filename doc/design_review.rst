@@ -9,7 +9,7 @@ sweeps at each corner. The second group came from a
 later reading of the plan and is marked S1 to S4. Cases found while designing are marked D.
 Their figures come from the whole-IP benches run with tools/benchrun at the corner named, on the
 commits before and after the fix (D1 to D3 around b21bf65, D4 around 4e75c64, D6 around 2be2404,
-D5 in the attempts on OTA gain of the design failures, D7 to D9 in the design failures under the
+D5 in the attempts on OTA gain of the design failures, D7 to D10 in the design failures under the
 two-stage design and power-up, with the run folders named there), and every row they point to is judged in
 the sign-off run of commit 54d14ee that the README's table comes from.
 
@@ -207,6 +207,12 @@ the sign-off run of commit 54d14ee that the README's table comes from.
      - medium
      - None yet. Six attempts on the power-up pull-down closed ss_cold (296.8 mV) but not tt.
      - junction_rampup, listed as open
+   * - D10
+     - Rampup at ss_cold with zero input. Holds lift the summing nodes past the input pair's range,
+       latching the outputs at the supply.
+     - high
+     - A CMFB comparator turns on 120 uA fold-node lift sources in track.
+     - startup_zero, all corners
 
 Two-stage OTA, CMFB and extraction
 ----------------------------------

@@ -5,8 +5,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 in an entry comes from the bench or block deck that the entry names, run at the corner it names
 with tools/benchrun or tools/ngrun on the commit that carries the fix. The first six entries on
 the bootstrapped switch and the first two on the OTA, CMFB and bias come from the block decks of
-the first cut, whose runs were not kept. The rows as they stand now are in the README's table,
-from the sign-off run of commit 1ae903c.
+the first cut, whose runs were not kept. The rows as they stand now are in the README's table.
 
 Bootstrapped switch
 -------------------
@@ -579,6 +578,49 @@ Sensing switch over its gate-source limit at power-up
    whose xsensep in the bootstrapped switch is 0.2 um long instead of the committed 0.13 um (sampler
    netlist 742df22a against 0344bea7). junction_rampup at ss_cold reads 296.8 mV on that netlist and
    361.6 mV on the committed one.
+
+Common mode latched at the supply after power-up with zero input
+   Cause: once the outputs reach the supply during the ramp, every hold takes xp and xn to the
+   supply, and Cs lifts the summing nodes to about 0.71 V at ss_cold, past the range of the input
+   pair, whose tail then sits at the supply. The fold sinks (140 uA a side) outweigh the loads
+   (80 uA), so the first stage falls to 0.06 V and the second stage holds the outputs at the supply.
+   The CMFB senses the error, but with the start-up clamp on, cmc sits 0.16 V below the lag
+   capacitor, near 0.22 V, and its shares free only 20 uA a side. A track raised the first stage
+   from 0.1 V to only 0.4 V before the next hold lifted the summing nodes again. With zero
+   differential input (rampup_zero at ss_cold, commit 3efa27e) both outputs stayed at the supply to
+   the end of the run, every held sample read 0 V with the common mode 540 mV above vdd/2, and xsop
+   saw -1.1997 V from gate to source (stress -89.7 mV). At ss_hot the outputs left the supply late
+   in the ramp and xflipnp saw -1.1292 V from gate to drain (-19.2 mV). The rampup bench did not
+   show it, because its sine and its 0.4 V input break the latch. Fix: a comparator in the CMFB, a
+   PMOS pair whose sensing side is eight times its vcms side, raises cmhigh while sense sits more
+   than 113 mV (ss_cold) to 162 mV (ff_hot) above vcms (a DC sweep of its devices alone at each
+   corner, outside the benches), and cmhigh switches two 120 uA lift sources from vbp into the OTA's
+   fold nodes during track.
+
+   1. Lift in both phases (build/dev/rz1 and build/dev/ru1, signoff sim at every corner): rampup_zero
+      started at every corner, but at ss_cold the lift brought the outputs down in a hold late in
+      the ramp, near 0.86 V of supply. At that supply the comparator let go only as sense fell
+      through vcms, and sense still held about 170 mV of charge from the ramp, so the lift stayed on
+      until the common mode was 181 mV below vocm and the outputs went on down to 0.1 V. The
+      summing nodes fell to -0.37 V, and the largest forward bias, on a bottom-plate
+      switch, rose to 375.3 mV in rampup_zero and to 378.8 mV in rampup (from 296.8 mV). The step
+      bench gave the README's settling within 0.001 mV at every corner. Not kept.
+   2. Lift in track only, so that an overshoot never reaches the summing nodes through Cs, run at
+      ss_cold in copies of the tree with a 120 uA lift (the design as it stands), a 60 uA lift, and
+      a 120 uA lift with a 32 to 1 pair: junction_rampup 296.0, 296.1 and 296.0 mV, rampup_zero
+      282.6, 282.7 and 282.6 mV, set in each case by the sampler at the first hold of the ramp. The
+      outputs leave the supply near 0.96 V of supply, and the summing nodes fall no lower than
+      -0.13 V in rampup_zero and -0.16 V in rampup. The 120 uA lift keeps twice the 60 uA by which the sinks outweigh the loads.
+
+   With the kept version the same ramp also starts at ss_cold with 1 pF of cap_cmim per side on the
+   outputs, with 10 mV and 100 mV of differential input and with a 3 us ramp (whose first hold, at
+   0.51 V of supply, forward biases a sampler junction by 303.9 mV), and at ss with bcs passives. A
+   20 ns ramp starts at every corner but misses the stress limit by 71 mV to 177 mV. A clock parked
+   in track or in hold from the DC operating point and then started recovers: 1.3 us after the start
+   the common mode is within 3.7 mV of vdd/2 at ss_cold and at ss with bcs passives, while 200 ns
+   after it it is still 19 mV to 80 mV off at tt, ss_hot and ff_hot, and every parked run misses the
+   stress limit as the clock starts, on CMFB devices or a flip-around switch. These extra runs used
+   scratch decks outside the project's benches.
 
 Attempts on the junction at power-up
 ------------------------------------
