@@ -87,11 +87,12 @@ input 0.1 ns before each of the two tracks ends.
 Results
 -------
 
-Each block was run on the last commit that changed it or its deck. The clock generator and the
-hold switches ran on commit 617c2c5, the OTA on commit 9cdf70c, and the sampler, the CMFB and the
-bias on commit b0174a9, each from a copy of that commit. Their circuit files and decks have not
-changed since. The sampler deck simulates the schematic of the switch, which carries no wiring
-estimate on its gate and top plate since the core was drawn.
+Each block was run on the last commit that changed it or its deck. The clock generator and the hold
+switches ran on commit 617c2c5, and the sampler and the bias on commit b0174a9, each from a copy of
+that commit. The OTA and the CMFB ran on the working tree of commit 2fb5d6c, whose circuit files and
+decks are those of e779293. None of these files has changed since. The sampler deck simulates the
+schematic of the switch, which carries no wiring estimate on its gate and top plate since the core
+was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -184,14 +185,14 @@ estimate on its gate and top plate since the core was drawn.
      - settling error of the block deck (mV)
      - -0.0013
      - -0.058
-     - -0.0005
-     - -0.0014
+     - -0.0006
+     - -0.0013
    * - ota
      - stress margin (mV)
-     - 30
-     - 30
-     - 30
-     - 30
+     - 12.67
+     - 6.77
+     - 11.89
+     - 6.10
    * - cmfb
      - started
      - 1
@@ -200,16 +201,16 @@ estimate on its gate and top plate since the core was drawn.
      - 1
    * - cmfb
      - stress margin (mV)
-     - **-20.07**
-     - 7.60
-     - 0.23
-     - 3.30
+     - **-20.54**
+     - 3.97
+     - 0.07
+     - 3.45
    * - cmfb
      - junction forward bias (mV)
-     - **468.5**
+     - 197.7
      - 109.4
-     - 141.9
-     - 93.7
+     - 141.1
+     - 91.7
    * - bias
      - vocm divider (uA)
      - 19.29
@@ -224,18 +225,20 @@ estimate on its gate and top plate since the core was drawn.
      - 19.98
 
 The junction forward bias of the clock generator, the hold switches and the OTA deck stays below
-70 mV at every crossing, and the bias deck is an operating point, so it has no stress figure.
+70 mV at every crossing, and the bias deck is an operating point, so it has no stress figure. In
+the OTA deck at every crossing and in the CMFB deck at ff_wcs the least margin is that of xovp, the
+pmos of the CMFB's overload detector, whose output the lift switches' gates kick up to 26 mV below
+ground. The decks carry no wire estimate on cmhigh.
 
 Misses
 ------
 
-The CMFB deck misses the stress and junction rows at ss_bcs. Its worst devices are the deck's own:
-the phase inverter that drives p2 (1.13 V from drain to source at 1125 ns) and the bench's
-bottom-plate switch on sp (468.5 mV forward), and the inverter's overshoot on p2 leaves the refresh
-switch xsrp of the CMFB 1.1196 V from gate to bulk with no channel, 9.6 mV over the limit. The
-deck drives the CMFB phases from four unloaded inverters with no non-overlap, which the IP does
-not. A version of the deck with the project's clock generator in place of the inverters was run on
-the same commit and missed at ss_bcs, ff_cold and ff_low on the clock generator's p1e driver
+The CMFB deck misses the stress row at ss_bcs. Its worst device is the deck's own phase inverter
+that drives p2 (1.1305 V from drain to source at 1325 ns), and the inverter's overshoot on p2 leaves
+the refresh switch xsrp of the CMFB 1.1205 V from gate to bulk with no channel, 10.5 mV over the
+limit. The deck drives the CMFB phases from four unloaded inverters with no non-overlap, which the
+IP does not. A version of the deck with the project's clock generator in place of the inverters was
+run on commit b0174a9 and missed at ss_bcs, ff_cold and ff_low on the clock generator's p1e driver
 (xearlyn, up to 1.151 V at 1.08 V), because the deck loads p1e with 16 um of switches where the IP
 loads it with 360 um. It was not kept. A run of the whole IP at these crossings is the next step,
 and the CMFB row stays a listed miss until then.

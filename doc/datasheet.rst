@@ -1006,7 +1006,7 @@ the tables above is among them.
    * - sampler:lvs
      - Tool: signoff's lvs check stops on every schematic that holds the kit's isolbox ("uses isolbox, which is neither a defined subcircuit nor a device of the kit"), although the kit defines isolbox as a subcircuit of its ngspice diodes.lib and signoff asks for the project's own extracted netlist of such a cell. The stand-in is signoff's own netgen match of that netlist (layout/extract.py on the drawn GDS) against the schematic, run in every spec bench, which reports that the circuits match uniquely.
    * - crossings
-     - The CMFB block deck misses stress (-20.07 mV) and junction (468.5 mV) at ss with bcs passives, on its own unloaded phase inverters, which also push p2 over the limit of the CMFB refresh switch by 9.6 mV; the vcmi divider draws 25.14 uA at ff, 1.32 V, -40 C against the plan's 25 uA. A run of the whole IP at the crossings is not made yet. Every other block passes at every crossing (the crossings run of the design documents).
+     - The CMFB block deck misses stress (-20.54 mV) at ss with bcs passives, on its own unloaded phase inverters, which also push p2 over the limit of the CMFB refresh switch by 10.5 mV; the vcmi divider draws 25.14 uA at ff, 1.32 V, -40 C against the plan's 25 uA. A run of the whole IP at the crossings is not made yet. Every other block passes at every crossing (the crossings run of the design documents).
    * - fault_p1_load_on_p1b
      - The planted clock fault tests/faults/circuit_p1_load_on_p1b.patch (p1's load capacitor on p1b) is no longer caught: with the two-stage OTA and the CMFB, p1 also drives their switch gates, and with the fault the step bench's least stress margin at ss_cold stays +2.2 mV (sign-off run of commit 1ae903c). It is kept as a listed miss and has no [[fault]] entry; the circuit fault of the configuration is now the flip-around gate slip.
 
