@@ -135,14 +135,19 @@ def test_rampup_refuses_charged_nodes(line, charged):
     assert post.charged_nodes(f"* deck\n{line}\n.end\n") == charged
 
 
-def ramp_record(held, common=0.0):
-    """Clocked periods to 1.425 us whose outputs hold a fixed differential level about vdd/2."""
+def ramp_started(folder, capsys, held, expected, common=0.0):
+    """started as the rampup post script prints it for clocked periods to 1.425 us whose outputs hold
+    a fixed differential level about vdd/2."""
     time = numpy.arange(0, 1.425e-6, STEP_S)
     falls = numpy.arange(12.5e-9, 1.425e-6, 25e-9)
-    level = clock(time, falls, falls + 12.5e-9)
     middle = VDD / 2 + common
-    return time, {"clk": level, "outp": numpy.full(time.shape, middle + held / 2),
-                  "outn": numpy.full(time.shape, middle - held / 2)}
+    run = write_run(folder, time, {"clk": clock(time, falls, falls + 12.5e-9),
+                                   "outp": numpy.full(time.shape, middle + held / 2),
+                                   "outn": numpy.full(time.shape, middle - held / 2)})
+    deck = folder / "run.sp"
+    deck.write_text("* deck\n.end\n")
+    post.rampup(run, deck, expected)
+    return figures(capsys.readouterr().out)["started"]
 
 
 @pytest.mark.parametrize("bench, held, started", [
@@ -150,22 +155,12 @@ def ramp_record(held, common=0.0):
     ("rampup_zero", -5e-3, 0), ("rampup_zero", 3e-3, 1),
 ])
 def test_started_follows_each_bench_input(tmp_path, capsys, bench, held, started):
-    time, nodes = ramp_record(held)
-    run = write_run(tmp_path, time, nodes)
-    deck = tmp_path / "run.sp"
-    deck.write_text("* deck\n.end\n")
-    post.rampup(run, deck, post.RAMPUP_INPUTS[bench])
-    assert figures(capsys.readouterr().out)["started"] == started
+    assert ramp_started(tmp_path, capsys, held, post.RAMPUP_INPUTS[bench]) == started
 
 
 @pytest.mark.parametrize("common, started", [(19e-3, 1), (-21e-3, 0), (21e-3, 0)])
 def test_started_needs_the_common_mode_at_half_supply(tmp_path, capsys, common, started):
-    time, nodes = ramp_record(0.0, common)
-    run = write_run(tmp_path, time, nodes)
-    deck = tmp_path / "run.sp"
-    deck.write_text("* deck\n.end\n")
-    post.rampup(run, deck, 0.0)
-    assert figures(capsys.readouterr().out)["started"] == started
+    assert ramp_started(tmp_path, capsys, 0.0, 0.0, common) == started
 
 
 def test_missing_waveform_file_fails(tmp_path):
