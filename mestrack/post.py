@@ -221,6 +221,22 @@ def rampup(run, deck, expected=0.4):
     print(f"started = {int(worst_sample < 4e-3 and worst_common < 20e-3)}")
 
 
+def clockstart(run, deck):
+    """Held samples of the last 200 ns after the clock starts from a stop; the bench's row is stress."""
+    if charged := charged_nodes(deck.read_text()):
+        raise BenchError(f"{deck.name} starts from charged nodes: {', '.join(charged)}")
+    edges = run.falling_edges()
+    end = run.time[-1]
+    reads = edges[(edges > end - 210e-9) & (edges + HOLD_READ_S < end)] + HOLD_READ_S
+    if edges.size < 20 or reads.size < 4:
+        raise BenchError(f"the clock gives {edges.size} holds, {reads.size} of them in the last 200 ns")
+    held = run.differential("outp", "outn", reads)
+    common = (run.at("outp", reads) + run.at("outn", reads)) / 2 - run.vdd / 2
+    print(f"clockstart: first hold at {edges[0] * 1e9:.1f} ns, {edges.size} holds; the last {reads.size} "
+          f"held samples within {numpy.max(numpy.abs(held - 0.4)) * 1e3:.2f} mV of 0.4 V, "
+          f"common mode within {numpy.max(numpy.abs(common)) * 1e3:.2f} mV of vdd/2")
+
+
 def offset(run):
     edges = run.falling_edges()
     reads = edges[edges + HOLD_READ_S < run.time[-1]][-4:] + HOLD_READ_S
@@ -229,7 +245,8 @@ def offset(run):
     print(f"offset_mv = {held[-1] * 1e3:.4f}")
 
 
-BENCHES = {"fft": fft, "step": step, "droop": droop, "rampup": rampup, "rampup_zero": rampup, "offset": offset}
+BENCHES = {"fft": fft, "step": step, "droop": droop, "rampup": rampup, "rampup_zero": rampup, "offset": offset,
+           "clockstart_ramp": clockstart, "clockstart_hold": clockstart, "clockstart_track": clockstart}
 RAMPUP_INPUTS = {"rampup": 0.4, "rampup_zero": 0.0}
 
 
@@ -247,6 +264,8 @@ def main(argv=None):
         run = Run(folder, float(vdd))
         if argv[0] in RAMPUP_INPUTS:
             rampup(run, deck, RAMPUP_INPUTS[argv[0]])
+        elif BENCHES[argv[0]] is clockstart:
+            clockstart(run, deck)
         else:
             BENCHES[argv[0]](run)
     except (raw.RawError, OSError) as error:

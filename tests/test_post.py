@@ -163,6 +163,40 @@ def test_started_needs_the_common_mode_at_half_supply(tmp_path, capsys, common, 
     assert ramp_started(tmp_path, capsys, 0.0, 0.0, common) == started
 
 
+def clock_start_run(folder, start, stop, held):
+    """A clock held high until start and running at 40 MHz from there to stop, with the outputs at a
+    fixed differential level about vdd/2."""
+    time = numpy.arange(0, stop, STEP_S)
+    falls = numpy.arange(start, stop, 25e-9)
+    run = write_run(folder, time, {"clk": clock(time, falls, falls + 12.5e-9),
+                                   "outp": numpy.full(time.shape, VDD / 2 + held / 2),
+                                   "outn": numpy.full(time.shape, VDD / 2 - held / 2)})
+    deck = folder / "run.sp"
+    deck.write_text("* deck\n.end\n")
+    return run, deck
+
+
+def test_clock_start_reads_the_last_holds(tmp_path, capsys):
+    run, deck = clock_start_run(tmp_path, 50e-9, 1.05e-6, 0.403)
+    post.clockstart(run, deck)
+    printed = capsys.readouterr().out
+    assert "first hold at 50.0 ns, 40 holds" in printed
+    assert "the last 8 held samples within 3.00 mV of 0.4 V" in printed
+
+
+def test_clock_start_needs_a_running_clock(tmp_path):
+    run, deck = clock_start_run(tmp_path, 900e-9, 1.05e-6, 0.4)
+    with pytest.raises(post.BenchError, match="the clock gives 6 holds"):
+        post.clockstart(run, deck)
+
+
+def test_clock_start_refuses_charged_nodes(tmp_path):
+    run, deck = clock_start_run(tmp_path, 50e-9, 1.05e-6, 0.4)
+    deck.write_text("* deck\n.ic v(xdut.xcmfb.sense)=0.3\n.end\n")
+    with pytest.raises(post.BenchError, match="starts from charged nodes"):
+        post.clockstart(run, deck)
+
+
 def test_missing_waveform_file_fails(tmp_path):
     done = subprocess.run([sys.executable, "-m", "mestrack.post", "step"], cwd=ROOT, capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"})
