@@ -622,6 +622,65 @@ Common mode latched at the supply after power-up with zero input
    stress limit as the clock starts, on CMFB devices or a flip-around switch. These extra runs used
    scratch decks outside the project's benches.
 
+Overstress when the clock starts after power-up or after a long stop
+   Cause: the CMFB's sensing node has no dc path but leakage. In the operating point of a clock
+   stopped in either phase it sits at 0.05 V (ss_cold) to 0.16 V (tt), the error amplifier reads a
+   low common mode, and both outputs rest at the supply. With the clock held in hold through the
+   supply ramp the outputs latch at the supply as in the entry above, and the lift sources, which
+   act in track only, never come on. In each case the first phase edges after the clock starts kick
+   the outputs and the plates tied to them past the supply, or take sense and the refresh bottom
+   plates 0.3 V below ground (clockstart_ramp, clockstart_hold and clockstart_track at the four
+   corners on the circuit of commit 4e77f6d, build/dev/base_*: stress -53.6 to -145.6 mV, -72.7 to
+   -108.5 mV and -159.4 to -298.0 mV; xcmfb.xovn, xcmfb.xsop, xhold.xflipnp, xcmfb.xsben, xcmfb.xwakepp
+   and xmain of the sampler among the worst devices). Fix: a resistive copy of the output common
+   mode, cmd, scaled by the ratio of vcms to vocm, and a 1 Mohm bleed from sense to cmd, so the
+   operating point of a stopped clock is the settled loop; the overload detector reads cmd; and a
+   stall timer, reset by every track, lets the lift act in a hold that lasts.
+
+   The attempts were made with signoff sim in copies of the tree (not kept) and in build/dev.
+
+   1. The bleed alone: clockstart_hold and clockstart_track met at every corner, least margin
+      2.35 mV. clockstart_ramp was not run with it.
+   2. The bleed, the detector on cmd and the lift in both phases, with 290 kohm and 200 kohm in the
+      divider: clockstart_ramp met at every corner, but rampup at ss_cold forward biased a
+      bottom-plate switch by 361.1 mV. The divider's own capacitance made cmd lag by about 10 ns, the
+      lift let go late in a hold of the ramp, and the outputs and, through Cs, the summing nodes fell
+      to -0.36 V. Not kept.
+   3. As 2 with the divider four and eight times lower: rampup at ss_cold 338.1 and 294.7 mV, but
+      with the lower one rampup_zero at ss_cold reached 326.9 mV, and the step bench held the common
+      mode 2.04 to 2.23 mV from vocm at ss_hot and ff_hot, because the divider's ratio, 0.5805 with
+      its contact heads, was 0.46 % below that of the vcms divider and the bleed carried the
+      difference. Not kept.
+   4. The lift in hold only after a slow stall timer (0.1 uA into 0.1 pF), through three series
+      switches: rampup and rampup_zero were back to 294.6 and 282.7 mV at ss_cold, but
+      clockstart_ramp missed at ss_cold, ss_hot and tt, because the lift came in only after the
+      summing nodes had risen beyond the input pair's reach, and the outputs cycled between the
+      supply and 0.45 V. Not kept.
+   5. A timer eight times faster, and cmhigh driven by two inverters: clockstart_ramp missed by
+      138.3 mV at ff_hot on the floating node between the lift switches, kicked to 1.49 V at the
+      first track. Not kept.
+   6. One switch per side on a driven gate, lift = cmhigh and (p1 or stall), from two-input gates:
+      the nodes inside the pmos stacks floated above the supply while an input that switches every
+      period kicked them, -61.1 mV in rampup_zero at ss_cold and -51.5 mV in clockstart_hold at tt.
+      Not kept.
+   7. As 6 with the clock-rate inputs next to the gate outputs, capacitors on the stack nodes and
+      the divider's bottom resistor at 48.5 um, so its ratio matches the vcms divider's: the three
+      clock-start benches met where they were run (clockstart_ramp 2.39 to 13.09 mV at the four
+      corners), but in the sign-off run of commit 424e5e8 the step bench held the common mode
+      +2.07 mV (ss_hot) and +2.06 mV (ff_hot) from vocm, outside the 2 mV window, and the
+      operating points of clockstart_hold and clockstart_track at ss_cold did not converge (ngspice
+      gave NaN through gmin and source stepping). The common-mode shift came from the 1.9 mm rppd
+      bleed's own capacitance on sense, 43 fF: a 5 Mohm rppd bleed moved it to +3.2 and +5.1 mV, and
+      a 1 Mohm rhigh bleed brought it back to within 0.2 mV of the sign-off run of commit e779293. The
+      operating point converged once the logic gates were taken out of the lift path. Not kept.
+   8. The lift switched by a cmhigh switch next to the source and, in parallel next to the fold
+      node, a p1 switch and a stall switch, so that the node between them rests at the fold node
+      while cmhigh is low, and the bleed of 1 Mohm rhigh (the design as it stands): every operating
+      point converges, clockstart_ramp gives 2.44 to 12.86 mV, clockstart_hold 2.41 to 12.86 mV and
+      clockstart_track 2.68 to 12.87 mV at the four corners, rampup_zero 2.38 mV and rampup 2.70 mV
+      at ss_cold, each set by a clock generator, and the step bench holds the common mode -1.01 to
+      +1.58 mV from vocm at the four corners.
+
 Attempts on the junction at power-up
 ------------------------------------
 

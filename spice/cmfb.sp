@@ -63,7 +63,7 @@ xclamp lag wake erd vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36
 xrdp outp cmd vss rppd w=0.5u l=69.5u b=0  ; 36 kohm, so that cmd follows the outputs with a time constant under a nanosecond for the detector
 xrdn outn cmd vss rppd w=0.5u l=69.5u b=0
 xrdb cmd vss vss rppd w=0.5u l=48.5u b=0  ; 25 kohm; 48.5 um rather than 48 um matches the vcms divider's ratio with its contact heads, 0.583
-xrbleed sense cmd vss rppd w=0.5u l=1923u b=0  ; 1 Mohm, meandered
+xrbleed sense cmd vss rhigh w=0.5u l=338u b=0  ; 1 Mohm of high-resistance poly, whose own capacitance on sense is a fifth of rppd's
 
 * common-mode overload detector
 * cmhigh rises while cmd sits more than about 0.11 to 0.16 V above vcms, the output common mode about

@@ -78,37 +78,23 @@ xsharep2 foldp cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 * back within a track at ss_cold. With the clock running the lift works in track only, so its
 * overshoot never reaches the summing nodes through Cs. A clock held in hold through power-up gives no
 * track, and the stall timer then lets the lift act in hold as soon as cmhigh rises in the ramp, while
-* the summing nodes are still within reach of the input pair.
-xliftsrcp liftp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u  ; 120 uA; holds liftp at the supply while the switch is off
-xliftp foldp lift liftp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; a single switch with a driven gate, so no node between switches floats
+* the summing nodes are still within reach of the input pair. The cmhigh switch sits next to the
+* source, so the node between the switches rests at the fold node while cmhigh is low.
+xliftsrcp liftp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u  ; 120 uA; holds liftp at the supply while the switches are off
+xliftp liftgp cmhigh liftp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlifttrackp foldp p1 liftgp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xliftstallp foldp stall liftgp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xliftsrcn liftn vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
-xliftn foldn lift liftn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xliftn liftgn cmhigh liftn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlifttrackn foldn p1 liftgn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xliftstalln foldn stall liftgn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * stall timer
 * stall ramps up through a hold at about 10 mV/ns and every track resets it, so with the clock running
-* it stays below 0.16 V, and some 40 ns into a hold that lasts it passes the threshold of xidlenb.
+* it stays below 0.16 V, and some 60 ns into a hold that lasts it turns the stall switches on.
 xstallsrc stall vbp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; about 0.75 uA
 xstallcap stall vss cap_cmim w=8u l=8u  ; 0.1 pF
 xstallreset stall p1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* lift gate: lift = cmhigh and (p1 or stall)
-* In each pmos stack the input that switches every period sits next to the output, so that the node
-* between the pair is never left floating at the supply while that input kicks it, and a capacitor on
-* that node keeps the kicks of the other input within the supply.
-xidlepa idlem stall vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; idle = not (p1 or stall)
-xidlepb idle p1 idlem vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidlemcap idlem vss cap_cmim w=5u l=5u  ; 38 fF
-xidlena idle p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xidlenb idle stall vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xidlecap idle vss cap_cmim w=3u l=3u  ; 14 fF
-xcalmn calm cmhigh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; calm = not cmhigh
-xcalmp calm cmhigh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xliftgpa liftm calm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; lift = not (calm or idle)
-xliftgpb lift idle liftm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xliftmcap liftm vss cap_cmim w=5u l=5u  ; 38 fF
-xliftgna lift calm vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; wide, with the capacitor, so the switch overlaps cannot kick lift below ground
-xliftgnb lift idle vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xliftcap lift vss cap_cmim w=4u l=4u  ; 24 fF
 
 * hold-phase sinks
 * In hold the summing nodes sit about 80 mV below vcmi, and the longer tail vsd adds about 1 uA a side.
