@@ -60,26 +60,21 @@ xclamp lag wake erd vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36
 * ratio of vcms to vocm, and the bleed holds sense at cmd, the level that the refresh gives sense, so
 * a stopped clock leaves the loop settled. The bleed's 1 uS is 6 % of the refresh's 16 uS, and it
 * carries almost nothing while the loop is settled.
-xrdp outp cmd vss rppd w=0.5u l=69.5u b=0  ; 36 kohm, so that cmd follows the outputs with a time constant under a nanosecond for the detector
+xrdp outp cmd vss rppd w=0.5u l=69.5u b=0  ; 36 kohm
 xrdn outn cmd vss rppd w=0.5u l=69.5u b=0
 xrdb cmd vss vss rppd w=0.5u l=48.5u b=0  ; 25 kohm; 48.5 um rather than 48 um matches the vcms divider's ratio with its contact heads, 0.583
 xrbleed sense cmd vss rhigh w=0.5u l=338u b=0  ; 1 Mohm of high-resistance poly, whose own capacitance on sense is a fifth of rppd's
 
 * common-mode overload detector
-* cmhigh rises while cmd sits more than about 0.11 to 0.16 V above vcms, the output common mode about
-* 0.2 to 0.28 V above vocm, far outside normal operation, and turns on the ota's lift sources.
+* cmhigh rises while sense sits more than about 0.1 V above vcms, far outside normal operation, and
+* turns on the ota's lift sources.
 xovtail ovtail vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 10 uA
-xovsense ovd cmd ovtail ovtail sg13_lv_pmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; eight times the reference side, so the trip sits well above balance
+xovsense ovd sense ovtail ovtail sg13_lv_pmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u  ; eight times the reference side, so the trip sits well above balance
 xovref ovm vcms ovtail ovtail sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xovdiode ovm ovm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xovmirror ovd ovm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xovn ovq ovd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; ovd idles near cmd plus a threshold, so the nmos must outpull the pmos from there
-xovp ovq ovd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xovqcap ovq vss cap_cmim w=4u l=4u  ; 24 fF, so the weak pmos holds ovq within the supply against the kicks of ovd
-xovbufn ovr ovq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; two inverters, so cmhigh is driven hard at both levels
-xovbufp ovr ovq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xovdrvn cmhigh ovr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xovdrvp cmhigh ovr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xovn cmhigh ovd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; ovd idles near sense plus a threshold, so the nmos must outpull the pmos from there
+xovp cmhigh ovd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * lag-lead load on cmc
 * The dc gain of 26 to 28 dB divides the static common-mode error, while above 4 MHz the 4 kohm leg

@@ -72,29 +72,17 @@ xsharen1 foldn cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 xsharen2 foldn cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsharep2 foldp cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* lift sources, on while cmhigh is up, in track or once a hold has lasted
+* lift sources, on in track while cmhigh is up
 * Once the outputs have reached the supply, every hold lifts the summing nodes past the input pair's
 * range, and in track the shares on cmc free only 20 uA a side, too little to bring the first stage
-* back within a track at ss_cold. With the clock running the lift works in track only, so its
-* overshoot never reaches the summing nodes through Cs. A clock held in hold through power-up gives no
-* track, and the stall timer then lets the lift act in hold as soon as cmhigh rises in the ramp, while
-* the summing nodes are still within reach of the input pair. The cmhigh switch sits next to the
-* source, so the node between the switches rests at the fold node while cmhigh is low.
-xliftsrcp liftp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u  ; 120 uA; holds liftp at the supply while the switches are off
-xliftp liftgp cmhigh liftp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xlifttrackp foldp p1 liftgp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xliftstallp foldp stall liftgp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* back within a track at ss_cold. The lift works in track only, so its overshoot never reaches the
+* summing nodes through Cs.
+xliftsrcp liftp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u  ; 120 uA
+xlifttrackp liftgp p1 liftp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xliftp foldp cmhigh liftgp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xliftsrcn liftn vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
-xliftn liftgn cmhigh liftn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xlifttrackn foldn p1 liftgn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xliftstalln foldn stall liftgn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-
-* stall timer
-* stall ramps up through a hold at about 10 mV/ns and every track resets it, so with the clock running
-* it stays below 0.16 V, and some 60 ns into a hold that lasts it turns the stall switches on.
-xstallsrc stall vbp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; about 0.75 uA
-xstallcap stall vss cap_cmim w=8u l=8u  ; 0.1 pF
-xstallreset stall p1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlifttrackn liftgn p1 liftn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xliftn foldn cmhigh liftgn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * hold-phase sinks
 * In hold the summing nodes sit about 80 mV below vcmi, and the longer tail vsd adds about 1 uA a side.
