@@ -89,8 +89,8 @@ Results
 
 Each block was run on the last commit that changed it or its deck. The clock generator and the hold
 switches ran on commit 617c2c5, and the sampler and the bias on commit b0174a9, each from a copy of
-that commit. The OTA and the CMFB ran on the working tree of commit 2fb5d6c, whose circuit files and
-decks are those of e779293. None of these files has changed since. The sampler deck simulates the
+that commit. The OTA and the CMFB ran on the working tree of commit 41bc0e2, whose circuit files and
+decks are those of that commit. The sampler deck simulates the
 schematic of the switch, which carries no wiring estimate on its gate and top plate since the core
 was drawn.
 
@@ -183,14 +183,14 @@ was drawn.
      - 136
    * - ota
      - settling error of the block deck (mV)
-     - -0.0013
+     - -0.0014
      - -0.058
-     - -0.0006
-     - -0.0013
+     - -0.0005
+     - -0.0003
    * - ota
      - stress margin (mV)
      - 12.67
-     - 6.77
+     - 6.76
      - 11.89
      - 6.10
    * - cmfb
@@ -201,15 +201,15 @@ was drawn.
      - 1
    * - cmfb
      - stress margin (mV)
-     - **-20.54**
-     - 3.97
-     - 0.07
-     - 3.45
+     - **-20.39**
+     - 3.99
+     - 0.10
+     - 3.43
    * - cmfb
      - junction forward bias (mV)
-     - 197.7
+     - 197.9
      - 109.4
-     - 141.1
+     - 140.9
      - 91.7
    * - bias
      - vocm divider (uA)
@@ -234,8 +234,8 @@ Misses
 ------
 
 The CMFB deck misses the stress row at ss_bcs. Its worst device is the deck's own phase inverter
-that drives p2 (1.1305 V from drain to source at 1325 ns), and the inverter's overshoot on p2 leaves
-the refresh switch xsrp of the CMFB 1.1205 V from gate to bulk with no channel, 10.5 mV over the
+that drives p2 (1.1304 V from drain to source at 1400 ns), and the inverter's overshoot on p2 leaves
+the refresh switch xsrp of the CMFB 1.1220 V from gate to bulk with no channel, 12.0 mV over the
 limit. The deck drives the CMFB phases from four unloaded inverters with no non-overlap, which the
 IP does not. A version of the deck with the project's clock generator in place of the inverters was
 run on commit b0174a9 and missed at ss_bcs, ff_cold and ff_low on the clock generator's p1e driver

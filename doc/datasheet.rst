@@ -45,8 +45,9 @@ Block diagram
        when they have reached the supply.
    * - cmfb
      - Switched-capacitor sensing with a level shift to vcmi, a PMOS-input error amplifier of
-       finite gain, and a comparator that raises cmhigh while the output common mode lies more than
-       about 0.1 V above vocm.
+       finite gain, a 1 Mohm bleed that holds the sensing node at a resistive copy of the output
+       common mode, so a stopped clock leaves the loop settled, and a comparator that raises cmhigh
+       while the output common mode lies more than about 0.1 V above vocm.
    * - bias
      - Mirrors of ibias, and the vcmi and vocm dividers of kit resistors, decoupled by cap_cmim.
 
@@ -204,7 +205,8 @@ The clock generator derives every phase from clk. Track starts when clk rises an
 when it falls. At the falling edge p1e opens the bottom-plate switches first, so the sample is
 taken at a constant summing-node voltage and the bottom-plate charge injection is common mode.
 p1 then opens the bootstrapped switches and, after a non-overlap gap, p2 connects the plates to the
-outputs. The generator is static, so a stopped clock holds its phase.
+outputs. The generator is static, so a stopped clock holds its phase, and the clock may stay stopped
+in either phase for any time before it starts again.
 
 .. list-table:: Clock phases
    :header-rows: 1
@@ -222,9 +224,9 @@ outputs. The generator is static, so a stopped clock holds its phase.
 The delays below are read from the fft bench of the same sign-off run at each corner, as the median
 over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vdd/2.
 
-.. begin generated phases, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+.. begin generated phases, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Phase edges after the clk edge that starts them (ps), fft bench, sign-off run of commit e779293 on 2026-12-26
+.. list-table:: Phase edges after the clk edge that starts them (ps), fft bench, sign-off run of commit 41bc0e2 on 2026-12-26
    :header-rows: 1
 
    * - Edge
@@ -248,7 +250,7 @@ over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vd
      - 777
      - 400
    * - p2 falls
-     - 1123
+     - 1124
      - 1810
      - 1769
      - 795
@@ -281,15 +283,15 @@ The netlist column states what was simulated. The extracted core is the sampler 
 extracted layout with the other blocks as schematics. A figure that a run did not print is shown as
 not measured, and one whose run is absent as not run.
 
-.. begin generated run, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+.. begin generated run, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
-The figures below come from the sign-off run of commit e779293 on 2026-12-26, with the sampler simulated from its extracted layout and the other blocks from their schematics. Its verdict was SIGNOFF OPEN.
+The figures below come from the sign-off run of commit 41bc0e2 on 2026-12-26, with the sampler simulated from its extracted layout and the other blocks from their schematics. Its verdict was SIGNOFF FAIL.
 
 .. end generated run
 
-.. begin generated characteristics, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+.. begin generated characteristics, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Electrical characteristics, sign-off run of commit e779293 on 2026-12-26
+.. list-table:: Electrical characteristics, sign-off run of commit 41bc0e2 on 2026-12-26
    :header-rows: 1
    :widths: 8 26 10 8 10 5 12 9 12
 
@@ -304,25 +306,25 @@ The figures below come from the sign-off run of commit e779293 on 2026-12-26, wi
      - Status
    * - function_tt
      - Held fundamental over input fundamental, typical
-     - -0.0062 (tt)
-     - -0.0062
-     - -0.0062 (tt)
+     - -0.0065 (tt)
+     - -0.0065
+     - -0.0065 (tt)
      - dB
      - at least -0.5, at most 0.5
      - extracted core
      - met
    * - function
      - Held fundamental over input fundamental
-     - -0.0149 (ff_hot)
-     - -0.0062
-     - -0.0025 (ss_cold)
+     - -0.016 (ff_hot)
+     - -0.0065
+     - -0.0027 (ss_cold)
      - dB
      - at least -0.5, at most 0.5
      - extracted core
      - met
    * - sfdr
      - SFDR, 1.0 Vpp differential at 8.125 MHz, 40 MS/s
-     - 68.15 (ss_cold)
+     - 68.06 (ss_cold)
      - 101.9
      - 101.9 (tt)
      - dBc
@@ -331,45 +333,45 @@ The figures below come from the sign-off run of commit e779293 on 2026-12-26, wi
      - met
    * - settling
      - Differential output error 10 ns into hold after a full-scale step
-     - 0.0058 (tt)
-     - 0.0058
-     - 0.14 (ss_cold)
+     - 0.0072 (tt)
+     - 0.0072
+     - 0.1431 (ss_cold)
      - mV
      - at most 0.5
      - extracted core
      - met
    * - droop
      - Differential hold droop over 200 ns
-     - 0.0015 (ff_hot)
+     - 0.001 (ff_hot)
      - n/a
-     - 0.0015 (ff_hot)
+     - 0.001 (ff_hot)
      - mV
      - at most 2
      - extracted core
      - met
    * - offset
      - Differential output offset, mean and 3 sigma, no trim (mean and 3sigma of 30 samples)
-     - -8.582
-     - -0.6802
-     - 7.222
+     - -8.579
+     - -0.6799
+     - 7.22
      - mV
      - at least -10, at most 10
      - extracted core
      - met
    * - pm_dm
      - OTA differential loop phase margin in hold
-     - 59.68 (ss_cold)
-     - 82.57
-     - 86.12 (ss_hot)
+     - 59.85 (ss_cold)
+     - 82.52
+     - 86.09 (ss_hot)
      - deg
      - at least 55
      - extracted core
      - met
    * - pm_cm
      - OTA common-mode loop phase margin in hold
-     - 61.24 (ff_hot)
-     - 65.62
-     - 73.97 (ss_cold)
+     - 61.28 (ff_hot)
+     - 65.66
+     - 74.14 (ss_cold)
      - deg
      - at least 55
      - extracted core
@@ -394,18 +396,18 @@ The figures below come from the sign-off run of commit e779293 on 2026-12-26, wi
      - met
    * - model_agreement
      - Model SFDR with noise off against transistors, 8.125 MHz
-     - 0.988 (tt)
-     - 0.988
-     - 0.988 (tt)
+     - 0.599 (tt)
+     - 0.599
+     - 0.599 (tt)
      - dB
      - at most 1.5
      - model
      - met
    * - model_sndr
      - Model SNDR at 19.0625 MHz, 128 points
-     - 61.32 (ff_hot)
-     - 65.39
-     - 66.24 (ss_cold)
+     - 61.35 (ff_hot)
+     - 65.4
+     - 66.35 (ss_cold)
      - dB
      - at least 58 (stretch)
      - model
@@ -421,9 +423,9 @@ The figures below come from the sign-off run of commit e779293 on 2026-12-26, wi
      - met
    * - settling_mismatch
      - Differential output error 10 ns into hold after a full-scale step, mismatch samples (mean and range of 13 of 30 samples)
-     - 0.0046
-     - 0.007631
-     - 0.0173
+     - 0.0053
+     - 0.009038
+     - 0.0205
      - mV
      - at most 0.5
      - extracted core
@@ -447,21 +449,21 @@ The rows are measured as follows.
   startup_zero makes the same ramp with both inputs at vdd/2 throughout and asks every held sample
   of the last 200 ns to lie within 4 mV of zero.
 
-.. begin generated figure_spectrum, written by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_spectrum, written by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/spectrum.png
    :width: 90%
 
-   Output spectrum, 64 coherent held samples of a 1.0 Vpp differential sine at 8.125 MHz. Generated by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, fft bench at tt and at ss_cold, the corner of least SFDR, extracted core.
+   Output spectrum, 64 coherent held samples of a 1.0 Vpp differential sine at 8.125 MHz. Generated by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, fft bench at tt and at ss_cold, the corner of least SFDR, extracted core.
 
 .. end generated figure_spectrum
 
-.. begin generated figure_settling, written by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_settling, written by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/settling.png
    :width: 90%
 
-   Differential output error against its final value over the first 12 ns of each measured hold, with the 0.5 mV limit dotted and the 10 ns read marked. Generated by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, step bench at tt, ss_cold, ss_hot, ff_hot, extracted core.
+   Differential output error against its final value over the first 12 ns of each measured hold, with the 0.5 mV limit dotted and the 10 ns read marked. Generated by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, step bench at tt, ss_cold, ss_hot, ff_hot, extracted core.
 
 .. end generated figure_settling
 
@@ -482,9 +484,14 @@ The junction figure is the largest forward bias of any source or drain junction.
 project's own row, limited to 300 mV because the isolated p-wells of the boosted devices form a
 parasitic NPN with their n-well ring.
 
-.. begin generated stress, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+The clock-start benches hold the clock in hold through a 1 us supply ramp and start it at 2 us
+(clockstart_ramp), or start it at 50 ns from the operating point of a clock stopped in hold or in
+track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40 periods with a
+0.4 V differential input.
 
-.. list-table:: Oxide stress and junction bias, sign-off run of commit e779293 on 2026-12-26
+.. begin generated stress, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+
+.. list-table:: Oxide stress and junction bias, sign-off run of commit 41bc0e2 on 2026-12-26
    :header-rows: 1
    :widths: 8 20 9 7 9 5 9 19 7 9
 
@@ -500,133 +507,163 @@ parasitic NPN with their n-well ring.
      - Status
    * - stress_fft
      - Least margin below supply plus 30 mV over every sg13_lv device, fft bench
-     - 2.444 (ss_cold)
-     - 8.622
-     - 12.87 (ff_hot)
+     - 2.384 (ss_cold)
+     - 8.626
+     - 12.93 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1076 V at 837.676 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1076 V at 1812.677 ns, at ss_cold
      - extracted core
      - met
    * - stress_step
      - Least stress margin, step bench
-     - 2.621 (ss_cold)
-     - 8.655
+     - 2.417 (ss_cold)
+     - 8.639
      - 11.87 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1074 V at 485.172 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1076 V at 112.677 ns, at ss_cold
      - extracted core
      - met
    * - stress_droop
      - Least stress margin, droop bench
-     - 2.631 (ss_cold)
-     - 8.644
-     - 12.85 (ff_hot)
+     - 2.511 (ss_cold)
+     - 8.645
+     - 12.91 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1074 V at 62.677 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1075 V at 340.179 ns, at ss_cold
      - extracted core
      - met
    * - stress_rampup
      - Least stress margin through supply ramp-up
-     - 2.826 (ss_cold)
-     - 8.653
-     - 12.77 (ff_hot)
+     - 2.384 (ss_cold)
+     - 8.662
+     - 12.84 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1072 V at 1012.674 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1076 V at 1362.676 ns, at ss_cold
      - extracted core
      - met
    * - stress_offset
      - Least stress margin, mismatch samples (mean and range of 30 of 30 samples)
-     - 7.754
-     - 8.645
-     - 9.433
+     - 7.903
+     - 8.664
+     - 9.279
      - mV
      - at least 0
-     - xload.xclock.xtracktopn gb +1.2222 V at 13.044 ns, at tt_sample_1
+     - xload.xclock.xtracktopn gb +1.2221 V at 63.055 ns, at tt_sample_23
      - extracted core
      - met
    * - stress_model
      - Least stress margin in the block simulations behind the model
-     - 2.34 (ss_cold)
-     - 8.558
+     - 2.417 (ss_cold)
+     - 8.565
      - 11.87 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1077 V at 337.677 ns in the transfer block, at ss_cold
+     - xload.xclock.xearlyn ds +1.1076 V at 112.677 ns in the settling block, at ss_cold
      - extracted core, model's block decks
      - met
    * - junction_fft
      - Largest forward bias of any source or drain junction, fft bench
      - 186.9 (ss_hot)
-     - 228.7
-     - 307.4 (ss_cold)
+     - 228.6
+     - 305.2 (ss_cold)
      - mV
      - at most 300
-     - xdut.xsampler.x20 bs +0.3074 V at 13.549 ns, at ss_cold
+     - xdut.xsampler.x20 bs +0.3052 V at 13.543 ns, at ss_cold
      - extracted core
      - missed, open item
    * - junction_step
      - Largest forward bias of any source or drain junction, step bench
      - 193.6 (ss_hot)
-     - 246
-     - 246 (tt)
+     - 244.4
+     - 244.4 (tt)
      - mV
      - at most 300
-     - xdut.xsampler.x20 bs +0.2460 V at 13.241 ns, at tt
+     - xdut.xsampler.x20 bs +0.2444 V at 13.240 ns, at tt
      - extracted core
      - met
    * - junction_droop
      - Largest forward bias of any source or drain junction, droop bench
      - 193.5 (ss_hot)
-     - 245.8
-     - 245.8 (tt)
+     - 243.9
+     - 243.9 (tt)
      - mV
      - at most 300
-     - xdut.xsampler.x0 bd +0.2458 V at 13.240 ns, at tt
+     - xdut.xsampler.x0 bd +0.2439 V at 13.241 ns, at tt
      - extracted core
      - met
    * - junction_rampup
      - Largest forward bias of any source or drain junction through supply ramp-up
-     - 218.6 (ff_hot)
-     - 340.2
-     - 340.2 (tt)
+     - 218.8 (ff_hot)
+     - 345.6
+     - 345.6 (tt)
      - mV
      - at most 300
-     - xdut.xsampler.x0 bs +0.3402 V at 345.542 ns, at tt
+     - xdut.xsampler.x0 bs +0.3456 V at 344.492 ns, at tt
      - extracted core
      - missed, open item
    * - junction_rampup_zero
      - Largest forward bias of any source or drain junction through supply ramp-up, zero input
      - 168 (ff_hot)
-     - 198.3
+     - 200.1
      - 282.6 (ss_cold)
      - mV
      - at most 300
-     - xdut.xsampler.x39 sb +0.2826 V at 495.333 ns, at ss_cold
+     - xdut.xsampler.x39 sb +0.2826 V at 511.712 ns, at ss_cold
      - extracted core
      - met
    * - stress_rampup_zero
      - Least stress margin through supply ramp-up with zero differential input
-     - 2.543 (ss_cold)
-     - 8.648
-     - 12.76 (ff_hot)
+     - 2.459 (ss_cold)
+     - 8.64
+     - 12.83 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1075 V at 1137.678 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1075 V at 1062.676 ns, at ss_cold
+     - extracted core
+     - met
+   * - stress_clockstart_ramp
+     - Least stress margin, supply ramp-up with the clock held in hold and started after it
+     - -149.4 (ff_hot)
+     - -101.4
+     - -54.63 (ss_cold)
+     - mV
+     - at least 0
+     - xdut.xcmfb.xovn ds +1.4994 V at 2001.586 ns, at ff_hot
+     - extracted core
+     - missed, open item
+   * - stress_clockstart_hold
+     - Least stress margin, clock started from a long stop in hold
+     - 2.346 (ss_cold)
+     - 8.667
+     - 12.95 (ff_hot)
+     - mV
+     - at least 0
+     - xload.xclock.xearlyn ds +1.1077 V at 537.677 ns, at ss_cold
+     - extracted core
+     - met
+   * - stress_clockstart_track
+     - Least stress margin, clock started from a long stop in track
+     - 2.358 (ss_cold)
+     - 8.627
+     - 12.87 (ff_hot)
+     - mV
+     - at least 0
+     - xload.xclock.xearlyn ds +1.1076 V at 250.177 ns, at ss_cold
      - extracted core
      - met
 
 .. end generated stress
 
-.. begin generated figure_stress, written by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_stress, written by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/stress.png
    :width: 90%
 
-   Terminal voltages of the device with the least stress margin of the run, and the pair that the stress monitor names against the corner's supply plus 30 mV (dashed). Generated by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, fft bench at ss_cold, xload.xclock.xearlyn ds at 837.676 ns, 2.44 mV below the limit of 1.110 V, extracted core.
+   Terminal voltages of the device with the least stress margin of the run, and the pair that the stress monitor names against the corner's supply plus 30 mV (dashed). Generated by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, clockstart_ramp bench at ff_hot, xdut.xcmfb.xovn ds at 2001.586 ns, -149 mV below the limit of 1.350 V, extracted core.
 
 .. end generated figure_stress
 
@@ -703,9 +740,9 @@ runs on those parameters, for example for the 128-point record with noise:
 
     python3 -m mestrack.model RUN/parameters.json RUN/again --frequency 19.0625e6 --points 128 --cycles 61 --noise
 
-.. begin generated model_parameters, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+.. begin generated model_parameters, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Model parameters, sign-off run of commit e779293 on 2026-12-26
+.. list-table:: Model parameters, sign-off run of commit 41bc0e2 on 2026-12-26
    :header-rows: 1
 
    * - Parameter
@@ -716,40 +753,40 @@ runs on those parameters, for example for the 128-point record with noise:
      - ff_hot
    * - transfer0
      - transfer
-     - -0.000165
-     - -0.0001718
-     - -0.0001256
-     - -0.00016
+     - -0.0001648
+     - -0.0001544
+     - -0.0001253
+     - -0.0001594
    * - transfer1
      - transfer
      - 0.9988
      - 1.001
      - 0.9984
-     - 0.9977
+     - 0.9976
    * - transfer2
      - transfer
-     - 1.672e-06
-     - 0.0003688
-     - -1.405e-05
-     - -0.0002254
+     - 2.476e-06
+     - 0.0001071
+     - -1.565e-05
+     - -0.0002248
    * - transfer3
      - transfer
-     - -6.446e-05
-     - -0.01855
-     - -0.0004398
-     - 0.001233
+     - -6.746e-05
+     - -0.01798
+     - -0.0004341
+     - 0.001225
    * - transfer4
      - transfer
-     - 4.986e-06
-     - -0.0007232
-     - 0.0001139
-     - 0.001189
+     - 5.262e-06
+     - 9.543e-05
+     - 0.0001189
+     - 0.001187
    * - transfer5
      - transfer
-     - -5.246e-05
-     - 0.04266
-     - -0.000184
-     - -0.006458
+     - -4.056e-05
+     - 0.04094
+     - -0.0002346
+     - -0.006468
    * - track\_tau\_s
      - track
      - 1.049e-10
@@ -759,14 +796,14 @@ runs on those parameters, for example for the 128-point record with noise:
    * - track\_tau\_linear\_per\_v
      - track
      - 0.0457
-     - 0.09746
+     - 0.09744
      - 0.07917
      - 0.04433
    * - track\_tau\_square\_per\_v2
      - track
      - 0.032
      - 0.109
-     - 0.08671
+     - 0.08673
      - -0.02529
    * - sample\_delay\_s
      - track
@@ -776,34 +813,34 @@ runs on those parameters, for example for the 128-point record with noise:
      - 1.065e-10
    * - hold\_delay\_s
      - settling
-     - 8.287e-10
-     - 1.929e-09
-     - 1.189e-09
-     - 8.203e-10
+     - 8.294e-10
+     - 1.927e-09
+     - 1.186e-09
+     - 8.218e-10
    * - slew\_v\_per\_s
      - settling
-     - 2.63e+08
-     - 2.197e+08
-     - 2.234e+08
-     - 2.772e+08
+     - 2.604e+08
+     - 2.184e+08
+     - 2.206e+08
+     - 2.745e+08
    * - settle\_tau\_s
      - settling
-     - 7.697e-10
-     - 9.472e-10
-     - 8.545e-10
-     - 8.345e-10
+     - 7.841e-10
+     - 9.417e-10
+     - 8.472e-10
+     - 8.415e-10
    * - droop\_v\_per\_s
      - settling
-     - -1.685
-     - 2.784
-     - -1.053
-     - -7.753
+     - 0.7063
+     - 0.9015
+     - 0.3947
+     - -4.699
    * - droop\_per\_s
      - settling
-     - -0.7856
-     - 2.654
-     - 0.6033
-     - -15.28
+     - 1.955
+     - 3.213
+     - 2.38
+     - -9.349
    * - noise\_track\_v
      - noise_track
      - 8.503e-05
@@ -812,10 +849,10 @@ runs on those parameters, for example for the 128-point record with noise:
      - 0.0001022
    * - noise\_hold\_v
      - noise_hold
-     - 0.000211
-     - 6.24e-05
-     - 0.0001874
-     - 0.0003469
+     - 0.0002106
+     - 6.25e-05
+     - 0.0001872
+     - 0.0003455
 
 .. end generated model_parameters
 
@@ -823,9 +860,9 @@ The table below sets the model's figures against the transistor benches of the s
 every corner. The model's figures are taken with noise off. Where the model bench prints no such
 figure, the model's cell says so.
 
-.. begin generated comparison, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+.. begin generated comparison, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Model against transistors, sign-off run of commit e779293 on 2026-12-26
+.. list-table:: Model against transistors, sign-off run of commit 41bc0e2 on 2026-12-26
    :header-rows: 1
    :widths: 8 30 12 16 14 6
 
@@ -837,111 +874,111 @@ figure, the model's cell says so.
      - Unit
    * - tt
      - SFDR at 8.125 MHz, noise off
-     - 102.9
+     - 102.5
      - 101.9
-     - 0.988
+     - 0.599
      - dBc
    * - tt
      - SNDR at 8.125 MHz, noise off
-     - 102.8
-     - 101.4
-     - 1.406
+     - 102.4
+     - 101.6
+     - 0.845
      - dB
    * - tt
      - Gain
-     - -0.0107
-     - -0.0062
+     - -0.011
+     - -0.0065
      - -0.0045
      - dB
    * - tt
      - Settling error 10 ns into hold
-     - 0.00588
-     - 0.0058
-     - 8e-05
+     - 0.00723
+     - 0.0072
+     - 3e-05
      - mV
    * - ss_cold
      - SFDR at 8.125 MHz, noise off
-     - 68.62
-     - 68.15
-     - 0.473
+     - 68.69
+     - 68.06
+     - 0.625
      - dBc
    * - ss_cold
      - SNDR at 8.125 MHz, noise off
-     - 67.81
-     - 64.13
-     - 3.687
+     - 67.96
+     - 64.05
+     - 3.907
      - dB
    * - ss_cold
      - Gain
-     - -0.0104
-     - -0.0025
-     - -0.0079
+     - -0.0105
+     - -0.0027
+     - -0.0078
      - dB
    * - ss_cold
      - Settling error 10 ns into hold
-     - 0.1682
-     - 0.14
-     - 0.02817
+     - 0.1625
+     - 0.1431
+     - 0.01935
      - mV
    * - ss_hot
      - SFDR at 8.125 MHz, noise off
-     - 87.57
-     - 75.83
-     - 11.74
+     - 87.49
+     - 75.74
+     - 11.75
      - dBc
    * - ss_hot
      - SNDR at 8.125 MHz, noise off
-     - 87.51
-     - 74.85
-     - 12.66
+     - 87.44
+     - 74.75
+     - 12.69
      - dB
    * - ss_hot
      - Gain
-     - -0.015
-     - -0.0099
+     - -0.0155
+     - -0.0104
      - -0.0051
      - dB
    * - ss_hot
      - Settling error 10 ns into hold
-     - 0.03193
-     - 0.0353
-     - -0.00337
+     - 0.03014
+     - 0.0372
+     - -0.00706
      - mV
    * - ff_hot
      - SFDR at 8.125 MHz, noise off
-     - 85.72
-     - 90.31
-     - -4.589
+     - 85.56
+     - 90.07
+     - -4.51
      - dBc
    * - ff_hot
      - SNDR at 8.125 MHz, noise off
-     - 83.97
-     - 90.19
-     - -6.223
+     - 83.85
+     - 89.96
+     - -6.11
      - dB
    * - ff_hot
      - Gain
-     - -0.0205
-     - -0.0149
-     - -0.0056
+     - -0.0218
+     - -0.016
+     - -0.0058
      - dB
    * - ff_hot
      - Settling error 10 ns into hold
-     - 0.01228
-     - 0.0123
-     - -2e-05
+     - 0.0135
+     - 0.0135
+     - 0
      - mV
 
 .. end generated comparison
 
 The model is held to the transistors at tt only, by the model_agreement row, where its SFDR lies
-0.99 dB above theirs in this run. Away from tt it is not fitted to them. Its SFDR then lies 0.5 dB
-above the transistors at ss_cold, 11.7 dB above at ss_hot and 4.6 dB below at ff_hot, so the
+0.60 dB from theirs in this run. Away from tt it is not fitted to them. Its SFDR then lies 0.6 dB
+above the transistors at ss_cold, 11.8 dB above at ss_hot and 4.5 dB below at ff_hot, so the
 transistor figures govern at those corners, and the model's SNDR there is an estimate. The planted
-model fault, Miller capacitors of 0.7 pF, moves the model to 93.68 dBc and the transistors to
-83.06 dBc at tt, 10.625 dB apart, which the model_agreement row refuses. The block simulations at
-ss_cold reach 331.1 mV of junction forward bias at the first hold after their start, the same case
-as the junction_fft row (see Open items).
+model fault, Miller capacitors of 0.7 pF, is not caught by the model_agreement row in this run: the
+model bench stops at tt on its transfer block's residual of 1.046 uV rms, over its 1 uV bar (see
+Open items). The block simulations at ss_cold reach 329.2 mV of junction forward bias at the first
+hold after their start, the same case as the junction_fft row.
 
 Layout
 ------
@@ -959,9 +996,9 @@ check of the LU.b latch-up rule and the wide-metal spacing rules. The kit's LVS 
 schematic that holds isolbox devices, so the match of the extracted netlist against the schematic
 is taken from netgen, which runs before every simulation (see the open items).
 
-.. begin generated layout, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+.. begin generated layout, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Drawn core, sign-off run of commit e779293 on 2026-12-26
+.. list-table:: Drawn core, sign-off run of commit 41bc0e2 on 2026-12-26
    :header-rows: 1
    :widths: 40 60
 
@@ -974,12 +1011,12 @@ is taken from netgen, which runs before every simulation (see the open items).
 
 .. end generated layout
 
-.. begin generated figure_layout, written by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_layout, written by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/layout.png
    :width: 90%
 
-   The sampler, drawn core of mestrack, with the Cs array in the middle and a bootstrapped switch with its Cb on each side. Generated by tools/plots.py from the sign-off run of commit e779293 on 2026-12-26, drawn layers of the flattened GDS that the run extracted.
+   The sampler, drawn core of mestrack, with the Cs array in the middle and a bootstrapped switch with its Cb on each side. Generated by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, drawn layers of the flattened GDS that the run extracted.
 
 .. end generated figure_layout
 
@@ -989,7 +1026,7 @@ Open items
 Every item below is open in the sign-off configuration. A row that is missed or not measured in
 the tables above is among them.
 
-.. begin generated open_items, written by tools/datasheet.py from the sign-off run of commit e779293 on 2026-12-26, edit the generator and not this block
+.. begin generated open_items, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
 .. list-table:: Open items
    :header-rows: 1
@@ -998,15 +1035,19 @@ the tables above is among them.
    * - Item
      - State
    * - mestrack:spec:junction_fft
-     - 307.4 mV at ss_cold against the project's 300 mV (186.9 to 307.4 mV over the corners, sign-off run of commit e779293), on a finger of the n-side xmain at 13.5 ns, the first hold after the bench's start. The benches start in track from an operating point in which Cb holds little charge, so the first hold is not boosted and the p-well stays high while the plate is taken to the output (design failures, p-well of xmain forward biased at the first hold after the start). From 25 ns on the worst junction of the same run is 134.2 mV. The model bench's block simulations, which start the same way, reach 331.1 mV at ss_cold in the same run. A bench start that charges Cb before the first track is not made yet.
+     - 305.2 mV at ss_cold against the project's 300 mV (186.9 to 305.2 mV over the corners, sign-off run of commit 41bc0e2), on a finger of the n-side xmain at 13.5 ns, the first hold after the bench's start. The benches start in track from an operating point in which Cb holds little charge, so the first hold is not boosted and the p-well stays high while the plate is taken to the output (design failures, p-well of xmain forward biased at the first hold after the start). From 25 ns on the worst junction of the sign-off run of commit e779293 was 134.2 mV. The model bench's block simulations, which start the same way, reach 329.2 mV at ss_cold in the run of 41bc0e2. A bench start that charges Cb before the first track is not made yet.
    * - mestrack:spec:junction_rampup
-     - 340.2 mV at tt against the project's 300 mV (296.0 mV at ss_cold, 267.8 at ss_hot, 218.6 at ff_hot, sign-off run of commit e779293). The p-well of xmain is forward biased against its input at the first hold of the supply ramp, at 0.41 V of supply, while the bench drives the input 47 mV below ground. Six recorded attempts in the design failures (Attempts on the junction at power-up) close ss_cold but not tt.
+     - 345.6 mV at tt against the project's 300 mV (294.8 mV at ss_cold, 274.2 at ss_hot, 218.8 at ff_hot, sign-off run of commit 41bc0e2). The p-well of xmain is forward biased against its input at the first hold of the supply ramp, at 0.41 V of supply, while the bench drives the input 47 mV below ground. Six recorded attempts in the design failures (Attempts on the junction at power-up) close ss_cold but not tt.
    * - mestrack:spec:settling_mismatch
-     - The step bench gives a figure in 13 of 30 mismatch samples at tt (0.0046 to 0.0173 mV, sign-off run of commit e779293); in the other 17 the held common mode at the 10 ns read lies 2.0 to 6.8 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
+     - The step bench gives a figure in 13 of 30 mismatch samples at tt (0.0053 to 0.0205 mV, sign-off run of commit 41bc0e2); in the other 17 the held common mode at the 10 ns read lies 2.0 to 6.8 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
+   * - mestrack:spec:stress_clockstart_ramp
+     - -149.4 mV at ff_hot (-101.4 at tt, -54.6 at ss_cold, -58.9 at ss_hot, sign-off run of commit 41bc0e2): with the clock held in hold through the ramp the outputs stay latched at the supply, and at the first track after the start the weakly held cmhigh is kicked above the supply (xcmfb.xovn, 1.499 V drain to source at ff_hot). Nine recorded attempts (design failures, Overstress when the clock starts after power-up or after a long stop): the versions that let the lift act in a long hold meet this row but leave the operating points of the model's noise decks unsolved.
+   * - mestrack:faults:circuit_miller_0p7
+     - The planted fault tests/faults/circuit_miller_0p7.patch (Miller capacitors at 0.7 pF) is no longer caught by its row: with the CMFB's bleed, the faulted circuit's transfer block leaves a residual of 1.046 uV rms, over the model bench's 1 uV bar, so the bench stops with that error at tt instead of printing model_agreement, and signoff sees no row go from pass to fail (sign-off run of commit 41bc0e2). The fault stays in as a listed miss.
    * - sampler:lvs
      - Tool: signoff's lvs check stops on every schematic that holds the kit's isolbox ("uses isolbox, which is neither a defined subcircuit nor a device of the kit"), although the kit defines isolbox as a subcircuit of its ngspice diodes.lib and signoff asks for the project's own extracted netlist of such a cell. The stand-in is signoff's own netgen match of that netlist (layout/extract.py on the drawn GDS) against the schematic, run in every spec bench, which reports that the circuits match uniquely.
    * - crossings
-     - The CMFB block deck misses stress (-20.54 mV) at ss with bcs passives, on its own unloaded phase inverters, which also push p2 over the limit of the CMFB refresh switch by 10.5 mV; the vcmi divider draws 25.14 uA at ff, 1.32 V, -40 C against the plan's 25 uA. A run of the whole IP at the crossings is not made yet. Every other block passes at every crossing (the crossings run of the design documents).
+     - The CMFB block deck misses stress (-20.39 mV) at ss with bcs passives, on its own unloaded phase inverters, which also push p2 over the limit of the CMFB refresh switch by 12.0 mV; the vcmi divider draws 25.14 uA at ff, 1.32 V, -40 C against the plan's 25 uA. A run of the whole IP at the crossings is not made yet. Every other block passes at every crossing (the crossings run of the design documents).
    * - fault_p1_load_on_p1b
      - The planted clock fault tests/faults/circuit_p1_load_on_p1b.patch (p1's load capacitor on p1b) is no longer caught: with the two-stage OTA and the CMFB, p1 also drives their switch gates, and with the fault the step bench's least stress margin at ss_cold stays +2.2 mV (sign-off run of commit 1ae903c). It is kept as a listed miss and has no [[fault]] entry; the circuit fault of the configuration is now the flip-around gate slip.
 

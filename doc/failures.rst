@@ -632,15 +632,16 @@ Overstress when the clock starts after power-up or after a long stop
    plates 0.3 V below ground (clockstart_ramp, clockstart_hold and clockstart_track at the four
    corners on the circuit of commit 4e77f6d, build/dev/base_*: stress -53.6 to -145.6 mV, -72.7 to
    -108.5 mV and -159.4 to -298.0 mV; xcmfb.xovn, xcmfb.xsop, xhold.xflipnp, xcmfb.xsben, xcmfb.xwakepp
-   and xmain of the sampler among the worst devices). Fix: a resistive copy of the output common
-   mode, cmd, scaled by the ratio of vcms to vocm, and a 1 Mohm bleed from sense to cmd, so the
-   operating point of a stopped clock is the settled loop; the overload detector reads cmd; and a
-   stall timer, reset by every track, lets the lift act in a hold that lasts.
+   and xmain of the sampler among the worst devices). Fix for a stopped clock: a resistive copy of
+   the output common mode, cmd, scaled by the ratio of vcms to vocm, and a 1 Mohm bleed from sense
+   to cmd, so the operating point of a stopped clock is the settled loop. The clock held in hold
+   through power-up is not mended; attempts 2 to 9 below tried it and none is kept.
 
-   The attempts were made with signoff sim in copies of the tree (not kept) and in build/dev.
+   The attempts were made with signoff sim in copies of the tree (not kept) and in build/dev, and
+   two of them in sign-off runs.
 
-   1. The bleed alone: clockstart_hold and clockstart_track met at every corner, least margin
-      2.35 mV. clockstart_ramp was not run with it.
+   1. The bleed alone, of rppd: clockstart_hold and clockstart_track met at every corner, least
+      margin 2.35 mV. Kept, with the lower divider of attempt 3 and the rhigh bleed of attempt 7.
    2. The bleed, the detector on cmd and the lift in both phases, with 290 kohm and 200 kohm in the
       divider: clockstart_ramp met at every corner, but rampup at ss_cold forward biased a
       bottom-plate switch by 361.1 mV. The divider's own capacitance made cmd lag by about 10 ns, the
@@ -650,12 +651,12 @@ Overstress when the clock starts after power-up or after a long stop
       with the lower one rampup_zero at ss_cold reached 326.9 mV, and the step bench held the common
       mode 2.04 to 2.23 mV from vocm at ss_hot and ff_hot, because the divider's ratio, 0.5805 with
       its contact heads, was 0.46 % below that of the vcms divider and the bleed carried the
-      difference. Not kept.
-   4. The lift in hold only after a slow stall timer (0.1 uA into 0.1 pF), through three series
-      switches: rampup and rampup_zero were back to 294.6 and 282.7 mV at ss_cold, but
-      clockstart_ramp missed at ss_cold, ss_hot and tt, because the lift came in only after the
-      summing nodes had risen beyond the input pair's reach, and the outputs cycled between the
-      supply and 0.45 V. Not kept.
+      difference. The bottom resistor is 48.5 um long since. Not kept.
+   4. The lift in hold only after a slow stall timer (0.1 uA into 0.1 pF, reset by every track),
+      through three series switches: rampup and rampup_zero were back to 294.6 and 282.7 mV at
+      ss_cold, but clockstart_ramp missed at ss_cold, ss_hot and tt, because the lift came in only
+      after the summing nodes had risen beyond the input pair's reach, and the outputs cycled
+      between the supply and 0.45 V. Not kept.
    5. A timer eight times faster, and cmhigh driven by two inverters: clockstart_ramp missed by
       138.3 mV at ff_hot on the floating node between the lift switches, kicked to 1.49 V at the
       first track. Not kept.
@@ -663,23 +664,36 @@ Overstress when the clock starts after power-up or after a long stop
       the nodes inside the pmos stacks floated above the supply while an input that switches every
       period kicked them, -61.1 mV in rampup_zero at ss_cold and -51.5 mV in clockstart_hold at tt.
       Not kept.
-   7. As 6 with the clock-rate inputs next to the gate outputs, capacitors on the stack nodes and
-      the divider's bottom resistor at 48.5 um, so its ratio matches the vcms divider's: the three
-      clock-start benches met where they were run (clockstart_ramp 2.39 to 13.09 mV at the four
-      corners), but in the sign-off run of commit 424e5e8 the step bench held the common mode
-      +2.07 mV (ss_hot) and +2.06 mV (ff_hot) from vocm, outside the 2 mV window, and the
-      operating points of clockstart_hold and clockstart_track at ss_cold did not converge (ngspice
-      gave NaN through gmin and source stepping). The common-mode shift came from the 1.9 mm rppd
-      bleed's own capacitance on sense, 43 fF: a 5 Mohm rppd bleed moved it to +3.2 and +5.1 mV, and
-      a 1 Mohm rhigh bleed brought it back to within 0.2 mV of the sign-off run of commit e779293. The
-      operating point converged once the logic gates were taken out of the lift path. Not kept.
+   7. As 6 with the clock-rate inputs next to the gate outputs and capacitors on the stack nodes:
+      the three clock-start benches met where they were run (clockstart_ramp 2.39 to 13.09 mV at
+      the four corners), but in the sign-off run of commit 424e5e8 the step bench held the common
+      mode +2.07 mV (ss_hot) and +2.06 mV (ff_hot) from vocm, outside the 2 mV window, and the
+      operating points of clockstart_hold and clockstart_track at ss_cold did not converge. The
+      common-mode shift came from the 1.9 mm rppd bleed's own capacitance on sense, 43 fF: a
+      5 Mohm rppd bleed moved it to +3.2 and +5.1 mV, and a 1 Mohm rhigh bleed brought it back to
+      within 0.2 mV of the sign-off run of commit e779293. The operating points converged once the
+      logic gates were taken out of the lift path. Not kept, but for the rhigh bleed.
    8. The lift switched by a cmhigh switch next to the source and, in parallel next to the fold
-      node, a p1 switch and a stall switch, so that the node between them rests at the fold node
-      while cmhigh is low, and the bleed of 1 Mohm rhigh (the design as it stands): every operating
-      point converges, clockstart_ramp gives 2.44 to 12.86 mV, clockstart_hold 2.41 to 12.86 mV and
-      clockstart_track 2.68 to 12.87 mV at the four corners, rampup_zero 2.38 mV and rampup 2.70 mV
-      at ss_cold, each set by a clock generator, and the step bench holds the common mode -1.01 to
-      +1.58 mV from vocm at the four corners.
+      node, a p1 switch and a stall switch: clockstart_ramp 2.44 to 12.86 mV, clockstart_hold 2.41
+      to 12.86 mV and clockstart_track 2.68 to 12.87 mV at the four corners, rampup_zero 2.38 mV and
+      rampup 2.70 mV at ss_cold, and the step bench's common mode -1.01 to +1.58 mV from vocm. In
+      the sign-off run of commit 4a364af the model bench failed: the operating points of the hold
+      noise deck at tt and of the track noise deck at ss_cold did not converge. In those decks .op
+      holds a stopped clock, and the comparator, reading cmd, which the resistors tie to the
+      outputs, with the lift enabled by p1 or the stall timer, closes a loop at dc that ngspice did
+      not solve; nodesets on the comparator let it converge at tt, but the tie search's ops then
+      jumped between +36 mV and -46 mV of summing-node error. Not kept.
+   9. As 8 without the stall switches: the hold noise deck converged at tt and gave the noise of
+      the run of e779293, but the track noise deck still failed at ss_cold. Not kept.
+
+   With the bleed, the planted Miller fault (0.7 pF) leaves a residual of 1.046 uV rms in the model
+   bench's transfer block at tt, over the bench's 1 uV bar, so the bench stops with that error and
+   the fault is no longer caught by model_agreement (sign-off run of commit 41bc0e2, listed as open).
+
+   Not covered either: a scratch deck (not kept) that removes ibias for 300 ns with the clock
+   running and the supply up misses the stress limit by 308.7 mV at tt and 270.7 mV at ss_cold on
+   xcmfb.xssn, 50 ns after the bias goes, with the summing nodes forward biasing xhold.xbottomp by
+   369 to 377 mV. It ran on the circuit of attempt 8.
 
 Attempts on the junction at power-up
 ------------------------------------

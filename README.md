@@ -30,42 +30,47 @@ simulated as its extracted layout (layout/extract.py on the drawn GDS) and the o
 schematics, which signoff reports as "on the schematic" because those blocks have no layout. The
 model rows come from the real-number model, whose parameters the model bench fits at each corner
 from block simulations of the same netlists; stress_model is the transistors' stress over those
-block simulations. The figures are from the sign-off run of commit e779293 on 2026-12-26
-(`make signoff-all` in the working tree, SIGNOFF OPEN for both configurations), and the table is
+block simulations. The figures are from the sign-off run of commit 41bc0e2 on 2026-12-26
+(`make signoff-all` in the working tree: SIGNOFF FAIL for signoff/mestrack.toml on the planted
+Miller fault, whose row was added to `signoff/pending` after the run, and then `signoff run
+signoff/sampler.toml`), and the table is
 generated from that run's report by `tools/results_table.py`. Every row that is missed or not
 measured is listed with its reason in `signoff/pending`. The datasheet (doc/datasheet.rst) sets the
 same run out by parameter, with the model set against the transistors at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least -0.5, at most 0.5 | -0.0062 |  |  |  | dB | met on the schematic |
-| function | at least -0.5, at most 0.5 | -0.0062 | -0.0025 | -0.0099 | -0.0149 | dB | met on the schematic |
-| sfdr | at least 60 | 101.9 | 68.15 | 75.83 | 90.31 | dBc | met on the schematic |
-| settling | at most 0.5 | 0.0058 | 0.14 | 0.0353 | 0.0123 | mV | met on the schematic |
-| stress_fft | at least 0 | 8.622 | 2.444 | 10.25 | 12.87 | mV | met on the schematic |
-| stress_step | at least 0 | 8.655 | 2.621 | 10.15 | 11.87 | mV | met on the schematic |
-| stress_droop | at least 0 | 8.644 | 2.631 | 10.28 | 12.85 | mV | met on the schematic |
-| stress_rampup | at least 0 | 8.653 | 2.826 | 10.27 | 12.77 | mV | met on the schematic |
-| stress_offset | at least 0 | 7.754 to 9.433 (30 samples) |  |  |  | mV | met on the schematic |
-| stress_model | at least 0 | 8.558 | 2.34 | 9.859 | 11.87 | mV | met on the schematic |
-| droop | at most 2 |  |  |  | 0.0015 | mV | met on the schematic |
-| offset | at least -10, at most 10 | -8.582 to 7.222 (3sigma) |  |  |  | mV | met on the schematic |
-| pm_dm | at least 55 | 82.57 | 59.68 | 86.12 | 70.56 | deg | met on the schematic |
-| pm_cm | at least 55 | 65.62 | 73.97 | 69.42 | 61.24 | deg | met on the schematic |
+| function_tt | at least -0.5, at most 0.5 | -0.0065 |  |  |  | dB | met on the schematic |
+| function | at least -0.5, at most 0.5 | -0.0065 | -0.0027 | -0.0104 | -0.016 | dB | met on the schematic |
+| sfdr | at least 60 | 101.9 | 68.06 | 75.74 | 90.07 | dBc | met on the schematic |
+| settling | at most 0.5 | 0.0072 | 0.1431 | 0.0372 | 0.0135 | mV | met on the schematic |
+| stress_fft | at least 0 | 8.626 | 2.384 | 10.26 | 12.93 | mV | met on the schematic |
+| stress_step | at least 0 | 8.639 | 2.417 | 10.15 | 11.87 | mV | met on the schematic |
+| stress_droop | at least 0 | 8.645 | 2.511 | 10.27 | 12.91 | mV | met on the schematic |
+| stress_rampup | at least 0 | 8.662 | 2.384 | 10.25 | 12.84 | mV | met on the schematic |
+| stress_offset | at least 0 | 7.903 to 9.279 (30 samples) |  |  |  | mV | met on the schematic |
+| stress_model | at least 0 | 8.565 | 2.417 | 9.859 | 11.87 | mV | met on the schematic |
+| droop | at most 2 |  |  |  | 0.001 | mV | met on the schematic |
+| offset | at least -10, at most 10 | -8.579 to 7.22 (3sigma) |  |  |  | mV | met on the schematic |
+| pm_dm | at least 55 | 82.52 | 59.85 | 86.09 | 70.54 | deg | met on the schematic |
+| pm_cm | at least 55 | 65.66 | 74.14 | 69.28 | 61.28 | deg | met on the schematic |
 | power | at most 3 | 2.457 |  |  |  | mW | met on the schematic |
 | startup | at least 1 | 1 | 1 | 1 | 1 |  | met on the schematic |
-| model_agreement | at most 1.5 | 0.988 |  |  |  | dB | met on the schematic |
-| model_sndr | at least 58 (stretch) | 65.39 | 66.24 | 66.01 | 61.32 | dB | met on the schematic (stretch) |
-| junction_fft | at most 300 | 228.7 | 307.4 | 186.9 | 202.3 | mV | missed on the schematic |
-| junction_step | at most 300 | 246 | 232.3 | 193.6 | 219 | mV | met on the schematic |
-| junction_droop | at most 300 | 245.8 | 232.2 | 193.5 | 219 | mV | met on the schematic |
-| junction_rampup | at most 300 | 340.2 | 296 | 267.8 | 218.6 | mV | missed on the schematic |
-| junction_rampup_zero | at most 300 | 198.3 | 282.6 | 171.4 | 168 | mV | met on the schematic |
+| model_agreement | at most 1.5 | 0.599 |  |  |  | dB | met on the schematic |
+| model_sndr | at least 58 (stretch) | 65.4 | 66.35 | 66.01 | 61.35 | dB | met on the schematic (stretch) |
+| junction_fft | at most 300 | 228.6 | 305.2 | 186.9 | 202.2 | mV | missed on the schematic |
+| junction_step | at most 300 | 244.4 | 232.3 | 193.6 | 219.1 | mV | met on the schematic |
+| junction_droop | at most 300 | 243.9 | 232.2 | 193.5 | 219 | mV | met on the schematic |
+| junction_rampup | at most 300 | 345.6 | 294.8 | 274.2 | 218.8 | mV | missed on the schematic |
+| junction_rampup_zero | at most 300 | 200.1 | 282.6 | 172.1 | 168 | mV | met on the schematic |
 | startup_zero | at least 1 | 1 | 1 | 1 | 1 |  | met on the schematic |
-| stress_rampup_zero | at least 0 | 8.648 | 2.543 | 10.27 | 12.76 | mV | met on the schematic |
-| settling_mismatch | at most 0.5 | 0.0046 to 0.0173 in 13 of 30 samples |  |  |  | mV | not measured |
+| stress_rampup_zero | at least 0 | 8.64 | 2.459 | 10.31 | 12.83 | mV | met on the schematic |
+| stress_clockstart_ramp | at least 0 | -101.4 | -54.63 | -58.92 | -149.4 | mV | missed on the schematic |
+| stress_clockstart_hold | at least 0 | 8.667 | 2.346 | 10.29 | 12.95 | mV | met on the schematic |
+| stress_clockstart_track | at least 0 | 8.627 | 2.358 | 10.26 | 12.87 | mV | met on the schematic |
+| settling_mismatch | at most 0.5 | 0.0053 to 0.0205 in 13 of 30 samples |  |  |  | mV | not measured |
 
-The drawn core is judged in its own configuration, signoff/sampler.toml, in the same run
+The drawn core is judged in its own configuration, signoff/sampler.toml, in the run that followed
 (SIGNOFF OPEN):
 
 | Check | Result |
@@ -75,34 +80,36 @@ The drawn core is judged in its own configuration, signoff/sampler.toml, in the 
 | Extraction | 777.9 fF of wiring capacitance |
 | Own rule check (`make rules`) | no violation, farthest N+ point 6.4 um from a substrate tie, no wide-metal pair within the search distance |
 | Size | 292.9 um by 119.7 um, 35,057 um2 |
-| core_stress | 8.655 (tt), 2.621 (ss_cold), 10.152 (ss_hot), 11.866 (ff_hot) mV, at least 0, met on the extracted core |
+| core_stress | 8.639 (tt), 2.417 (ss_cold), 10.154 (ss_hot), 11.865 (ff_hot) mV, at least 0, met on the extracted core |
 
-Both planted circuit faults were caught in that run: the flip-around gate on p2b by settling (no
-figure at any corner), and the Miller capacitors at 0.7 pF by model_agreement (10.625 dB against
-1.5 dB). The layout fault was caught by the kit's DRC.
+In that run the flip-around gate on p2b was caught by settling (no figure at any corner). The
+Miller capacitors at 0.7 pF were not caught by model_agreement: the model bench stopped at tt on its
+transfer block's residual of 1.046 uV rms, over its 1 uV bar, so no row went from pass to fail
+(listed in `signoff/pending`). The layout fault was caught by the kit's DRC.
 
 Run times of one bench at one corner in that run, with the runs sharing the 8 cores (the model
 bench runs up to three ngspice processes of its own):
 
 | Bench | Runs | Seconds per run | Budget |
 |---|---|---|---|
-| fft | 4 corners | 293 to 316 | 300 |
-| step | 4 corners and 30 samples at tt | 63 to 97 | 120 |
-| droop | 4 corners | 39 to 44 | 90 |
-| rampup | 4 corners | 156 to 161 | 180 |
-| rampup_zero | 4 corners | 229 to 275 | 180 |
-| loop | 4 corners | 205 to 256 | 60 |
-| offset | 30 samples at tt | 19 to 36 | 30 |
-| model | 4 corners | 375 to 551, with 17 to 24 minutes of ngspice time a corner | 10 minutes of ngspice time at tt, 4 elsewhere |
-| planted faults | circuit faults at 4 corners and at tt, layout fault | 314 and 8 in all | |
+| fft | 4 corners | 313 to 332 | 300 |
+| step | 4 corners and 30 samples at tt | 62 to 89 | 120 |
+| droop | 4 corners | 38 to 41 | 90 |
+| rampup | 4 corners | 155 to 163 | 180 |
+| rampup_zero | 4 corners | 219 to 255 | 180 |
+| clockstart_ramp | 4 corners | 261 to 298 | none in the plan |
+| clockstart_hold | 4 corners | 133 to 153 | none in the plan |
+| clockstart_track | 4 corners | 141 to 149 | none in the plan |
+| loop | 4 corners | 241 to 301 | 60 |
+| offset | 30 samples at tt | 21 to 47 | 30 |
+| model | 4 corners | 412 to 598 | 10 minutes of ngspice time at tt, 4 elsewhere |
+| planted faults | circuit faults at 4 corners and at tt | 306 in all | |
 
-The spec check of signoff/mestrack.toml took 1151 s of wall time and both configurations 1540 s
-on 8 cores. The model bench spends 2.4 to 4.4 times the ngspice time that the plan's CPU table
-gives it, measured on cores shared with the other benches (its transfer deck alone took 344 s to
-353 s there against 113 s to 123 s on a lightly loaded machine), and CI still ends within its 30
-minutes. The loop bench ran two to three times longer than in the run before the model was
-added, which shared the cores with fewer processes. A cell left empty is a corner that the row
-does not name, and "no figure" is a run that printed none.
+The spec check of signoff/mestrack.toml took 1452 s of wall time and its planted faults 306 s on
+8 cores. The model bench's time is measured on cores shared with the other benches, and its ngspice
+time alone was not read in this run. The loop bench runs several times longer than the plan's
+budget on those shared cores. A cell left empty is a corner that the row does not name, and "no
+figure" is a run that printed none.
 
 ## Use
 
@@ -152,7 +159,7 @@ crossings of the operating ranges (results in the document Crossings of the oper
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file: mestrack (top), clkgen, bootswitch, sampler, holdsw, ota, cmfb, bias |
-| benches/ | the sign-off benches (fft, step, droop, rampup, rampup_zero, loop, offset, core) and their shared next-stage load |
+| benches/ | the sign-off benches (fft, step, droop, rampup, rampup_zero, clockstart_ramp, clockstart_hold, clockstart_track, loop, offset, core) and their shared next-stage load |
 | benches/blocks/ | block decks used while sizing, run with `tools/ngrun CORNER DECK` |
 | benches/model/ | the block decks behind the model's parameters (transfer, track, noise in track and in hold) |
 | model/ | the real-number SystemVerilog model and its Icarus testbench |
