@@ -632,7 +632,7 @@ Overstress when the clock starts after power-up or after a long stop
    plates 0.3 V below ground (clockstart_ramp, clockstart_hold and clockstart_track at the four
    corners on the circuit of commit 4e77f6d, build/dev/base_*: stress -53.6 to -145.6 mV, -72.7 to
    -108.5 mV and -159.4 to -298.0 mV; xcmfb.xovn, xcmfb.xsop, xhold.xflipnp, xcmfb.xsben, xcmfb.xwakepp
-   and xmain of the sampler among the worst devices). Fix for a stopped clock: a resistive copy of
+   and xmain of the sampler among the devices over the limit). Fix for a stopped clock: a resistive copy of
    the output common mode, cmd, scaled by the ratio of vcms to vocm, and a 1 Mohm bleed from sense
    to cmd, so the operating point of a stopped clock is the settled loop. The clock held in hold
    through power-up is not mended; attempts 2 to 9 below tried it and none is kept.
@@ -649,9 +649,9 @@ Overstress when the clock starts after power-up or after a long stop
       to -0.36 V. Not kept.
    3. As 2 with the divider four and eight times lower: rampup at ss_cold 338.1 and 294.7 mV, but
       with the lower one rampup_zero at ss_cold reached 326.9 mV, and the step bench held the common
-      mode 2.04 to 2.23 mV from vocm at ss_hot and ff_hot, because the divider's ratio, 0.5805 with
-      its contact heads, was 0.46 % below that of the vcms divider and the bleed carried the
-      difference. The bottom resistor is 48.5 um long since. Not kept.
+      mode 2.04 to 2.23 mV from vocm at ss_hot and ff_hot. The divider's ratio, 0.5805 with its
+      contact heads, was 0.46 % below that of the vcms divider; a 48.5 um bottom resistor matches
+      it, but moved those figures by less than 0.2 mV, and attempt 7 found the cause. Not kept.
    4. The lift in hold only after a slow stall timer (0.1 uA into 0.1 pF, reset by every track),
       through three series switches: rampup and rampup_zero were back to 294.6 and 282.7 mV at
       ss_cold, but clockstart_ramp missed at ss_cold, ss_hot and tt, because the lift came in only

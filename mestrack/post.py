@@ -203,17 +203,28 @@ def charged_nodes(text):
     return charged
 
 
-def rampup(run, deck, expected=0.4):
-    """started is 1 when every held sample after the ramp lies within 4 mV of the constant input."""
+def refuse_charged(deck):
+    """The start-up benches begin with no node charged by an .ic."""
     if charged := charged_nodes(deck.read_text()):
         raise BenchError(f"{deck.name} starts from charged nodes: {', '.join(charged)}")
+
+
+def held_and_common(run, reads):
+    """Differential held samples at the reads, and their common mode against vdd/2."""
+    held = run.differential("outp", "outn", reads)
+    common = (run.at("outp", reads) + run.at("outn", reads)) / 2 - run.vdd / 2
+    return held, common
+
+
+def rampup(run, deck, expected=0.4):
+    """started is 1 when every held sample after the ramp lies within 4 mV of the constant input."""
+    refuse_charged(deck)
     edges = run.falling_edges()
     start = RAMP_CONSTANT_FROM_S
     reads = edges[(edges > start) & (edges + HOLD_READ_S < run.time[-1])] + HOLD_READ_S
     if reads.size < 4:
         raise BenchError(f"only {reads.size} held samples after {start * 1e9:.0f} ns")
-    held = run.differential("outp", "outn", reads)
-    common = (run.at("outp", reads) + run.at("outn", reads)) / 2 - run.vdd / 2
+    held, common = held_and_common(run, reads)
     worst_sample = numpy.max(numpy.abs(held - expected))
     worst_common = numpy.max(numpy.abs(common))
     print(f"rampup: {reads.size} held samples, worst {worst_sample * 1e3:.2f} mV from {expected:g} V, "
@@ -223,15 +234,13 @@ def rampup(run, deck, expected=0.4):
 
 def clockstart(run, deck):
     """Held samples of the last 200 ns after the clock starts from a stop; the bench's row is stress."""
-    if charged := charged_nodes(deck.read_text()):
-        raise BenchError(f"{deck.name} starts from charged nodes: {', '.join(charged)}")
+    refuse_charged(deck)
     edges = run.falling_edges()
     end = run.time[-1]
     reads = edges[(edges > end - 210e-9) & (edges + HOLD_READ_S < end)] + HOLD_READ_S
     if edges.size < 20 or reads.size < 4:
         raise BenchError(f"the clock gives {edges.size} holds, {reads.size} of them in the last 200 ns")
-    held = run.differential("outp", "outn", reads)
-    common = (run.at("outp", reads) + run.at("outn", reads)) / 2 - run.vdd / 2
+    held, common = held_and_common(run, reads)
     print(f"clockstart: first hold at {edges[0] * 1e9:.1f} ns, {edges.size} holds; the last {reads.size} "
           f"held samples within {numpy.max(numpy.abs(held - 0.4)) * 1e3:.2f} mV of 0.4 V, "
           f"common mode within {numpy.max(numpy.abs(common)) * 1e3:.2f} mV of vdd/2")

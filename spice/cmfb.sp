@@ -60,7 +60,7 @@ xclamp lag wake erd vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36
 * ratio of vcms to vocm, and the bleed holds sense at cmd, the level that the refresh gives sense, so
 * a stopped clock leaves the loop settled. The bleed's 1 uS is 6 % of the refresh's 16 uS, and it
 * carries almost nothing while the loop is settled.
-xrdp outp cmd vss rppd w=0.5u l=69.5u b=0  ; 36 kohm
+xrdp outp cmd vss rppd w=0.5u l=69.5u b=0  ; 36 kohm; the outputs drive 72 kohm between them and 14 uA of common mode, small beside the 550 uA output stages
 xrdn outn cmd vss rppd w=0.5u l=69.5u b=0
 xrdb cmd vss vss rppd w=0.5u l=48.5u b=0  ; 25 kohm; 48.5 um rather than 48 um matches the vcms divider's ratio with its contact heads, 0.583
 xrbleed sense cmd vss rhigh w=0.5u l=338u b=0  ; 1 Mohm of high-resistance poly, whose own capacitance on sense is a fifth of rppd's
