@@ -289,6 +289,9 @@ The figures below come from the sign-off run of commit 41bc0e2 on 2026-12-26, wi
 
 .. end generated run
 
+That verdict came from the planted Miller fault alone, whose miss was added to the open items after
+the run; every spec row that fails in it is an open item.
+
 .. begin generated characteristics, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
 
 .. list-table:: Electrical characteristics, sign-off run of commit 41bc0e2 on 2026-12-26
