@@ -1,6 +1,5 @@
 mestrack loop bench: differential and common-mode loop gain in a settled hold
 .include spice/sampler.sp
-.include benches/lib/nextstage.sp
 
 * mestrack's own wiring, with the loop opened at the OTA inputs (sp, sn) and at cmc for injection
 .subckt loopcut vdd vss clk ibias inp inn outp outn sp sp_amp sn sn_amp cmc cmc_amp
@@ -33,7 +32,6 @@ vunit unit 0 pulse(0 1 5n {edge} {edge} {period/2-edge} {period})
 vwindow window 0 pwl(0 1 {5n+(cycles-0.25)*period} 1 {5n+(cycles-0.25)*period+edge} 0)
 bclock clksrc 0 v = {vdd} * v(unit) * v(window)
 rclock clksrc clk 100
-rclocknext clksrc clknext 100
 
 vinp sourcep 0 {vdd/2}
 vinn sourcen 0 {vdd/2}
@@ -41,7 +39,10 @@ rinp sourcep inp 50
 rinn sourcen inn 50
 
 xdut vdd 0 clk ibias inp inn outp outn sp sp_amp sn sn_amp cmc cmc_amp loopcut
-xload vdd 0 clknext outp outn nextstage
+* the specification's load, the next stage's 1 pF per side, on the outputs themselves: the next stage
+* connects it at the start of hold, and its switch's resistance must not be counted on to hide it
+xloadp outp 0 cap_cmim w=25.82u l=25.82u
+xloadn outn 0 cap_cmim w=25.82u l=25.82u
 
 * injection: series voltage and shunt current at each break
 vinjp sp_amp sp dc 0 ac 0

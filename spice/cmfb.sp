@@ -79,7 +79,7 @@ xovp cmhigh ovd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u
 * lag-lead load on cmc
 * The dc gain of 26 to 28 dB divides the static common-mode error, while above 4 MHz the 4 kohm leg
 * leaves a gain near 2.5 with a light cmc node, so the common-mode loop keeps its phase margin.
-xrlag cmc lag vss rppd w=0.5u l=7.7u b=0  ; 4 kohm
+xrlag cmc lag vss rsil w=0.5u l=290u b=0  ; 4 kohm at 27 C; silicided poly rises 3100 ppm/K, as the gm of the loop falls, so the loop keeps its margin cold and its speed hot
 xclag lag vss cap_cmim w=81.6u l=81.6u  ; 10 pF, which the error amplifier charges within a few periods after power-up
 
 * wire estimates

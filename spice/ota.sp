@@ -103,10 +103,10 @@ xsrcp outp vbp vdd vdd sg13_lv_pmos w=220u l=0.5u ng=110 as=42.4p ad=41.8p ps=26
 xsrcn outn vbp vdd vdd sg13_lv_pmos w=220u l=0.5u ng=110 as=42.4p ad=41.8p ps=266.4u pd=261.8u
 
 * miller compensation
-xccp outp millerp cap_cmim w=18.2u l=18.2u  ; 0.5 pF
-xccn outn millern cap_cmim w=18.2u l=18.2u
-xrzp millerp firstp vss rppd w=1u l=4.6u b=0  ; 1.2 kohm puts the zero in the left half plane
-xrzn millern firstn vss rppd w=1u l=4.6u b=0
+xccp outp millerp cap_cmim w=19.9u l=19.9u  ; 0.6 pF, against 1 pF per side on the outputs; 0.5 pF left 49 deg at ss_cold
+xccn outn millern cap_cmim w=19.9u l=19.9u
+xrzp millerp firstp vss rppd w=1u l=3.4u b=0  ; 0.94 kohm: the zero sits below the crossing; more lifts the crossing onto the higher poles and leaves a slow doublet in the step, less loses the zero's lead
+xrzn millern firstn vss rppd w=1u l=3.4u b=0
 
 * wire estimates
 xwoutp outp vss cparasitic c=20f
