@@ -89,7 +89,7 @@ Results
 
 Each block was run on the last commit that changed it or its deck. The clock generator and the hold
 switches ran on commit 617c2c5, and the sampler and the bias on commit b0174a9, each from a copy of
-that commit. The OTA and the CMFB ran on the working tree of commit 41bc0e2, whose circuit files and
+that commit. The OTA and the CMFB ran on the working tree of commit c31b937, whose circuit files and
 decks are those of that commit. The sampler deck simulates the
 schematic of the switch, which carries no wiring estimate on its gate and top plate since the core
 was drawn.
@@ -183,16 +183,16 @@ was drawn.
      - 136
    * - ota
      - settling error of the block deck (mV)
+     - -0.0079
+     - -0.070
+     - -0.0015
      - -0.0014
-     - -0.058
-     - -0.0005
-     - -0.0003
    * - ota
      - stress margin (mV)
      - 12.67
      - 6.76
      - 11.89
-     - 6.10
+     - 6.09
    * - cmfb
      - started
      - 1
@@ -201,16 +201,16 @@ was drawn.
      - 1
    * - cmfb
      - stress margin (mV)
-     - **-20.39**
-     - 3.99
-     - 0.10
+     - **-20.47**
+     - 3.78
+     - **-0.041**
      - 3.43
    * - cmfb
      - junction forward bias (mV)
-     - 197.9
+     - 288.0
      - 109.4
-     - 140.9
-     - 91.7
+     - 140.5
+     - 91.1
    * - bias
      - vocm divider (uA)
      - 19.29
@@ -224,8 +224,8 @@ was drawn.
      - **25.14**
      - 19.98
 
-The junction forward bias of the clock generator, the hold switches and the OTA deck stays below
-70 mV at every crossing, and the bias deck is an operating point, so it has no stress figure. In
+The junction forward bias of the clock generator, the hold switches and the OTA deck stays at or
+below 71.1 mV at every crossing, and the bias deck is an operating point, so it has no stress figure. In
 the OTA deck at every crossing and in the CMFB deck at ff_wcs the least margin is that of xovp, the
 pmos of the CMFB's overload detector, whose output the lift switches' gates kick up to 26 mV below
 ground. The decks carry no wire estimate on cmhigh.
@@ -233,10 +233,11 @@ ground. The decks carry no wire estimate on cmhigh.
 Misses
 ------
 
-The CMFB deck misses the stress row at ss_bcs. Its worst device is the deck's own phase inverter
-that drives p2 (1.1304 V from drain to source at 1400 ns), and the inverter's overshoot on p2 leaves
-the refresh switch xsrp of the CMFB 1.1220 V from gate to bulk with no channel, 12.0 mV over the
-limit. The deck drives the CMFB phases from four unloaded inverters with no non-overlap, which the
+The CMFB deck misses the stress row at ss_bcs and, by 0.041 mV, at ff_cold. Its worst device at
+both is the deck's own phase inverter that drives p2 (1.1305 V from drain to source at 1225 ns at
+ss_bcs, 1.3500 V at ff_cold), and at ss_bcs the inverter's overshoot on p2 leaves the refresh
+switch xsrp of the CMFB 1.1209 V from gate to bulk with no channel, 10.9 mV over the limit. At
+ss_bcs the deck's own bottom-plate switch xbpn reaches 288.0 mV of junction forward bias. The deck drives the CMFB phases from four unloaded inverters with no non-overlap, which the
 IP does not. A version of the deck with the project's clock generator in place of the inverters was
 run on commit b0174a9 and missed at ss_bcs, ff_cold and ff_low on the clock generator's p1e driver
 (xearlyn, up to 1.151 V at 1.08 V), because the deck loads p1e with 16 um of switches where the IP

@@ -224,9 +224,9 @@ in either phase for any time before it starts again.
 The delays below are read from the fft bench of the same sign-off run at each corner, as the median
 over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vdd/2.
 
-.. begin generated phases, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated phases, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Phase edges after the clk edge that starts them (ps), fft bench, sign-off run of commit 41bc0e2 on 2026-12-26
+.. list-table:: Phase edges after the clk edge that starts them (ps), fft bench, sign-off run of commit c31b937 on 2026-12-26
    :header-rows: 1
 
    * - Edge
@@ -255,13 +255,13 @@ over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vd
      - 1769
      - 795
    * - p1e rises
-     - 227
+     - 228
      - 331
      - 340
      - 179
    * - p1 rises
      - 1799
-     - 2883
+     - 2882
      - 2837
      - 1286
 
@@ -283,18 +283,19 @@ The netlist column states what was simulated. The extracted core is the sampler 
 extracted layout with the other blocks as schematics. A figure that a run did not print is shown as
 not measured, and one whose run is absent as not run.
 
-.. begin generated run, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated run, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
-The figures below come from the sign-off run of commit 41bc0e2 on 2026-12-26, with the sampler simulated from its extracted layout and the other blocks from their schematics. Its verdict was SIGNOFF FAIL.
+The figures below come from the sign-off run of commit c31b937 on 2026-12-26, with the sampler simulated from its extracted layout and the other blocks from their schematics. Its verdict was SIGNOFF FAIL.
 
 .. end generated run
 
-That verdict came from the planted Miller fault alone, whose miss was added to the open items after
-the run; every spec row that fails in it is an open item.
+That verdict came from the open item of junction_fft alone: the row is met at every corner in this
+run (296.4 mV at ss_cold), so nothing failed under the item, which was removed after the run. Every
+spec row that fails in it is an open item.
 
-.. begin generated characteristics, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated characteristics, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Electrical characteristics, sign-off run of commit 41bc0e2 on 2026-12-26
+.. list-table:: Electrical characteristics, sign-off run of commit c31b937 on 2026-12-26
    :header-rows: 1
    :widths: 8 26 10 8 10 5 12 9 12
 
@@ -309,45 +310,45 @@ the run; every spec row that fails in it is an open item.
      - Status
    * - function_tt
      - Held fundamental over input fundamental, typical
-     - -0.0065 (tt)
-     - -0.0065
-     - -0.0065 (tt)
+     - -0.0066 (tt)
+     - -0.0066
+     - -0.0066 (tt)
      - dB
      - at least -0.5, at most 0.5
      - extracted core
      - met
    * - function
      - Held fundamental over input fundamental
-     - -0.016 (ff_hot)
-     - -0.0065
-     - -0.0027 (ss_cold)
+     - -0.0162 (ff_hot)
+     - -0.0066
+     - -0.0015 (ss_cold)
      - dB
      - at least -0.5, at most 0.5
      - extracted core
      - met
    * - sfdr
      - SFDR, 1.0 Vpp differential at 8.125 MHz, 40 MS/s
-     - 68.06 (ss_cold)
-     - 101.9
-     - 101.9 (tt)
+     - 65.12 (ss_cold)
+     - 101.1
+     - 101.1 (tt)
      - dBc
      - at least 60
      - extracted core
      - met
    * - settling
      - Differential output error 10 ns into hold after a full-scale step
-     - 0.0072 (tt)
-     - 0.0072
-     - 0.1431 (ss_cold)
+     - 0.0133 (tt)
+     - 0.0133
+     - 0.3965 (ss_cold)
      - mV
      - at most 0.5
      - extracted core
      - met
    * - droop
      - Differential hold droop over 200 ns
-     - 0.001 (ff_hot)
+     - 0.0036 (ff_hot)
      - n/a
-     - 0.001 (ff_hot)
+     - 0.0036 (ff_hot)
      - mV
      - at most 2
      - extracted core
@@ -355,7 +356,7 @@ the run; every spec row that fails in it is an open item.
    * - offset
      - Differential output offset, mean and 3 sigma, no trim (mean and 3sigma of 30 samples)
      - -8.579
-     - -0.6799
+     - -0.6792
      - 7.22
      - mV
      - at least -10, at most 10
@@ -363,18 +364,18 @@ the run; every spec row that fails in it is an open item.
      - met
    * - pm_dm
      - OTA differential loop phase margin in hold
-     - 59.85 (ss_cold)
-     - 82.52
-     - 86.09 (ss_hot)
+     - 61.76 (ss_cold)
+     - 75.04
+     - 75.38 (ss_hot)
      - deg
      - at least 55
      - extracted core
      - met
    * - pm_cm
      - OTA common-mode loop phase margin in hold
-     - 61.28 (ff_hot)
-     - 65.66
-     - 74.14 (ss_cold)
+     - 59.12 (ff_hot)
+     - 62.75
+     - 69.04 (ss_cold)
      - deg
      - at least 55
      - extracted core
@@ -399,18 +400,18 @@ the run; every spec row that fails in it is an open item.
      - met
    * - model_agreement
      - Model SFDR with noise off against transistors, 8.125 MHz
-     - 0.599 (tt)
-     - 0.599
-     - 0.599 (tt)
+     - 1.073 (tt)
+     - 1.073
+     - 1.073 (tt)
      - dB
      - at most 1.5
      - model
      - met
    * - model_sndr
      - Model SNDR at 19.0625 MHz, 128 points
-     - 61.35 (ff_hot)
-     - 65.4
-     - 66.35 (ss_cold)
+     - 62.04 (ff_hot)
+     - 65.9
+     - 66.22 (ss_hot)
      - dB
      - at least 58 (stretch)
      - model
@@ -424,11 +425,29 @@ the run; every spec row that fails in it is an open item.
      - at least 1
      - extracted core
      - met
+   * - pm_dm_crossings
+     - OTA differential loop phase margin in hold, at 1.08 and 1.32 V, -40 and 125 C (over 12 crossings)
+     - 61.76 (ss_cold devices, 1.08 V, -40 C)
+     - n/a
+     - 76.37 (ss_cold devices, 1.32 V, 125 C)
+     - deg
+     - at least 55
+     - extracted core
+     - met
+   * - pm_cm_crossings
+     - OTA common-mode loop phase margin in hold, at 1.08 and 1.32 V, -40 and 125 C (over 12 crossings)
+     - 59.12 (ff_hot devices, 1.32 V, 125 C)
+     - n/a
+     - 69.04 (ss_cold devices, 1.08 V, -40 C)
+     - deg
+     - at least 55
+     - extracted core
+     - met
    * - settling_mismatch
-     - Differential output error 10 ns into hold after a full-scale step, mismatch samples (mean and range of 13 of 30 samples)
-     - 0.0053
-     - 0.009038
-     - 0.0205
+     - Differential output error 10 ns into hold after a full-scale step, mismatch samples (mean and range of 12 of 30 samples)
+     - 0.0097
+     - 0.01576
+     - 0.0338
      - mV
      - at most 0.5
      - extracted core
@@ -451,22 +470,27 @@ The rows are measured as follows.
   The input is the 8.125 MHz sine during the ramp and the constant 0.4 V over the last 200 ns.
   startup_zero makes the same ramp with both inputs at vdd/2 throughout and asks every held sample
   of the last 200 ns to lie within 4 mV of zero.
+* The phase margins are read in a settled hold by double injection, voltage and current, at the
+  OTA inputs for the differential loop and at cmc for the common-mode loop, with 1 pF of cap_cmim on
+  each output, the specification's load. pm_dm and pm_cm are judged at the four corners, and
+  pm_dm_crossings and pm_cm_crossings at each crossing of 1.08 V and 1.32 V with -40 C and 125 C,
+  with the devices and passives of tt, ss_cold and ff_hot.
 
-.. begin generated figure_spectrum, written by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_spectrum, written by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/spectrum.png
    :width: 90%
 
-   Output spectrum, 64 coherent held samples of a 1.0 Vpp differential sine at 8.125 MHz. Generated by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, fft bench at tt and at ss_cold, the corner of least SFDR, extracted core.
+   Output spectrum, 64 coherent held samples of a 1.0 Vpp differential sine at 8.125 MHz. Generated by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, fft bench at tt and at ss_cold, the corner of least SFDR, extracted core.
 
 .. end generated figure_spectrum
 
-.. begin generated figure_settling, written by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_settling, written by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/settling.png
    :width: 90%
 
-   Differential output error against its final value over the first 12 ns of each measured hold, with the 0.5 mV limit dotted and the 10 ns read marked. Generated by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, step bench at tt, ss_cold, ss_hot, ff_hot, extracted core.
+   Differential output error against its final value over the first 12 ns of each measured hold, with the 0.5 mV limit dotted and the 10 ns read marked. Generated by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, step bench at tt, ss_cold, ss_hot, ff_hot, extracted core.
 
 .. end generated figure_settling
 
@@ -492,9 +516,9 @@ The clock-start benches hold the clock in hold through a 1 us supply ramp and st
 track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40 periods with a
 0.4 V differential input.
 
-.. begin generated stress, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated stress, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Oxide stress and junction bias, sign-off run of commit 41bc0e2 on 2026-12-26
+.. list-table:: Oxide stress and junction bias, sign-off run of commit c31b937 on 2026-12-26
    :header-rows: 1
    :widths: 8 20 9 7 9 5 9 19 7 9
 
@@ -510,49 +534,49 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
      - Status
    * - stress_fft
      - Least margin below supply plus 30 mV over every sg13_lv device, fft bench
-     - 2.384 (ss_cold)
-     - 8.626
-     - 12.93 (ff_hot)
+     - 2.38 (ss_cold)
+     - 8.624
+     - 12.96 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1076 V at 1812.677 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1076 V at 1112.676 ns, at ss_cold
      - extracted core
      - met
    * - stress_step
      - Least stress margin, step bench
-     - 2.417 (ss_cold)
-     - 8.639
-     - 11.87 (ff_hot)
+     - 2.733 (ss_cold)
+     - 8.628
+     - 11.86 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1076 V at 112.677 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1073 V at 485.172 ns, at ss_cold
      - extracted core
      - met
    * - stress_droop
      - Least stress margin, droop bench
-     - 2.511 (ss_cold)
-     - 8.645
-     - 12.91 (ff_hot)
+     - 2.338 (ss_cold)
+     - 8.637
+     - 12.94 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1075 V at 340.179 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1077 V at 340.175 ns, at ss_cold
      - extracted core
      - met
    * - stress_rampup
      - Least stress margin through supply ramp-up
-     - 2.384 (ss_cold)
-     - 8.662
-     - 12.84 (ff_hot)
+     - 2.84 (ss_cold)
+     - 8.641
+     - 12.88 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1076 V at 1362.676 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1072 V at 1237.672 ns, at ss_cold
      - extracted core
      - met
    * - stress_offset
      - Least stress margin, mismatch samples (mean and range of 30 of 30 samples)
-     - 7.903
-     - 8.664
-     - 9.279
+     - 7.895
+     - 8.644
+     - 9.237
      - mV
      - at least 0
      - xload.xclock.xtracktopn gb +1.2221 V at 63.055 ns, at tt_sample_23
@@ -560,113 +584,113 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
      - met
    * - stress_model
      - Least stress margin in the block simulations behind the model
-     - 2.417 (ss_cold)
-     - 8.565
-     - 11.87 (ff_hot)
+     - 2.461 (ss_cold)
+     - 8.559
+     - 11.86 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1076 V at 112.677 ns in the settling block, at ss_cold
+     - xload.xclock.xearlyn ds +1.1075 V at 212.672 ns in the track block, at ss_cold
      - extracted core, model's block decks
      - met
    * - junction_fft
      - Largest forward bias of any source or drain junction, fft bench
-     - 186.9 (ss_hot)
-     - 228.6
-     - 305.2 (ss_cold)
+     - 187 (ss_hot)
+     - 228.7
+     - 296.4 (ss_cold)
      - mV
      - at most 300
-     - xdut.xsampler.x20 bs +0.3052 V at 13.543 ns, at ss_cold
+     - xdut.xsampler.x39 sb +0.2964 V at 13.190 ns, at ss_cold
      - extracted core
-     - missed, open item
+     - met
    * - junction_step
      - Largest forward bias of any source or drain junction, step bench
      - 193.6 (ss_hot)
-     - 244.4
-     - 244.4 (tt)
+     - 249.1
+     - 249.1 (tt)
      - mV
      - at most 300
-     - xdut.xsampler.x20 bs +0.2444 V at 13.240 ns, at tt
+     - xdut.xsampler.x20 bs +0.2491 V at 13.238 ns, at tt
      - extracted core
      - met
    * - junction_droop
      - Largest forward bias of any source or drain junction, droop bench
-     - 193.5 (ss_hot)
-     - 243.9
-     - 243.9 (tt)
+     - 193.6 (ss_hot)
+     - 248.6
+     - 248.6 (tt)
      - mV
      - at most 300
-     - xdut.xsampler.x0 bd +0.2439 V at 13.241 ns, at tt
+     - xdut.xsampler.x0 bd +0.2486 V at 13.240 ns, at tt
      - extracted core
      - met
    * - junction_rampup
      - Largest forward bias of any source or drain junction through supply ramp-up
      - 218.8 (ff_hot)
-     - 345.6
-     - 345.6 (tt)
+     - 345.5
+     - 345.5 (tt)
      - mV
      - at most 300
-     - xdut.xsampler.x0 bs +0.3456 V at 344.492 ns, at tt
+     - xdut.xsampler.x0 bs +0.3455 V at 344.542 ns, at tt
      - extracted core
      - missed, open item
    * - junction_rampup_zero
      - Largest forward bias of any source or drain junction through supply ramp-up, zero input
      - 168 (ff_hot)
-     - 200.1
-     - 282.6 (ss_cold)
+     - 200.2
+     - 282.7 (ss_cold)
      - mV
      - at most 300
-     - xdut.xsampler.x39 sb +0.2826 V at 511.712 ns, at ss_cold
+     - xdut.xsampler.x39 sb +0.2827 V at 511.562 ns, at ss_cold
      - extracted core
      - met
    * - stress_rampup_zero
      - Least stress margin through supply ramp-up with zero differential input
-     - 2.459 (ss_cold)
-     - 8.64
-     - 12.83 (ff_hot)
+     - 2.477 (ss_cold)
+     - 8.636
+     - 12.87 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1075 V at 1062.676 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1075 V at 1187.676 ns, at ss_cold
      - extracted core
      - met
    * - stress_clockstart_ramp
      - Least stress margin, supply ramp-up with the clock held in hold and started after it
-     - -149.4 (ff_hot)
-     - -101.4
-     - -54.63 (ss_cold)
+     - -146.6 (ff_hot)
+     - -98.72
+     - -54.23 (ss_cold)
      - mV
      - at least 0
-     - xdut.xcmfb.xovn ds +1.4994 V at 2001.586 ns, at ff_hot
+     - xdut.xcmfb.xovn ds +1.4966 V at 2001.586 ns, at ff_hot
      - extracted core
      - missed, open item
    * - stress_clockstart_hold
      - Least stress margin, clock started from a long stop in hold
-     - 2.346 (ss_cold)
-     - 8.667
-     - 12.95 (ff_hot)
+     - 2.457 (ss_cold)
+     - 8.658
+     - 12.98 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1077 V at 537.677 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1075 V at 187.676 ns, at ss_cold
      - extracted core
      - met
    * - stress_clockstart_track
      - Least stress margin, clock started from a long stop in track
-     - 2.358 (ss_cold)
-     - 8.627
-     - 12.87 (ff_hot)
+     - 2.666 (ss_cold)
+     - 8.638
+     - 12.94 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1076 V at 250.177 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1073 V at 450.175 ns, at ss_cold
      - extracted core
      - met
 
 .. end generated stress
 
-.. begin generated figure_stress, written by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_stress, written by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/stress.png
    :width: 90%
 
-   Terminal voltages of the device with the least stress margin of the run, and the pair that the stress monitor names against the corner's supply plus 30 mV (dashed). Generated by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, clockstart_ramp bench at ff_hot, xdut.xcmfb.xovn ds at 2001.586 ns, -149 mV below the limit of 1.350 V, extracted core.
+   Terminal voltages of the device with the least stress margin of the run, and the pair that the stress monitor names against the corner's supply plus 30 mV (dashed). Generated by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, clockstart_ramp bench at ff_hot, xdut.xcmfb.xovn ds at 2001.586 ns, -147 mV below the limit of 1.350 V, extracted core.
 
 .. end generated figure_stress
 
@@ -743,9 +767,9 @@ runs on those parameters, for example for the 128-point record with noise:
 
     python3 -m mestrack.model RUN/parameters.json RUN/again --frequency 19.0625e6 --points 128 --cycles 61 --noise
 
-.. begin generated model_parameters, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated model_parameters, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Model parameters, sign-off run of commit 41bc0e2 on 2026-12-26
+.. list-table:: Model parameters, sign-off run of commit c31b937 on 2026-12-26
    :header-rows: 1
 
    * - Parameter
@@ -756,10 +780,10 @@ runs on those parameters, for example for the 128-point record with noise:
      - ff_hot
    * - transfer0
      - transfer
-     - -0.0001648
-     - -0.0001544
-     - -0.0001253
-     - -0.0001594
+     - -0.0001645
+     - -0.0001028
+     - -0.0001249
+     - -0.0001598
    * - transfer1
      - transfer
      - 0.9988
@@ -768,28 +792,28 @@ runs on those parameters, for example for the 128-point record with noise:
      - 0.9976
    * - transfer2
      - transfer
-     - 2.476e-06
-     - 0.0001071
-     - -1.565e-05
-     - -0.0002248
+     - 1.791e-06
+     - -0.0005739
+     - -2.192e-05
+     - -0.0002226
    * - transfer3
      - transfer
-     - -6.746e-05
-     - -0.01798
-     - -0.0004341
-     - 0.001225
+     - -6.803e-05
+     - -0.02169
+     - -0.0009366
+     - 0.001209
    * - transfer4
      - transfer
-     - 5.262e-06
-     - 9.543e-05
-     - 0.0001189
-     - 0.001187
+     - 4.866e-06
+     - 0.001787
+     - 0.000131
+     - 0.001165
    * - transfer5
      - transfer
-     - -4.056e-05
-     - 0.04094
-     - -0.0002346
-     - -0.006468
+     - -5.774e-05
+     - 0.04624
+     - 0.0009428
+     - -0.006528
    * - track\_tau\_s
      - track
      - 1.049e-10
@@ -798,16 +822,16 @@ runs on those parameters, for example for the 128-point record with noise:
      - 9.532e-11
    * - track\_tau\_linear\_per\_v
      - track
-     - 0.0457
-     - 0.09744
-     - 0.07917
-     - 0.04433
+     - 0.0458
+     - 0.09723
+     - 0.07907
+     - 0.04434
    * - track\_tau\_square\_per\_v2
      - track
      - 0.032
      - 0.109
-     - 0.08673
-     - -0.02529
+     - 0.08668
+     - -0.0253
    * - sample\_delay\_s
      - track
      - 1.447e-10
@@ -816,34 +840,34 @@ runs on those parameters, for example for the 128-point record with noise:
      - 1.065e-10
    * - hold\_delay\_s
      - settling
-     - 8.294e-10
-     - 1.927e-09
-     - 1.186e-09
-     - 8.218e-10
+     - 8.621e-10
+     - 2.278e-09
+     - 1.235e-09
+     - 8.468e-10
    * - slew\_v\_per\_s
      - settling
-     - 2.604e+08
-     - 2.184e+08
-     - 2.206e+08
-     - 2.745e+08
+     - 2.275e+08
+     - 1.821e+08
+     - 1.75e+08
+     - 2.338e+08
    * - settle\_tau\_s
      - settling
-     - 7.841e-10
-     - 9.417e-10
-     - 8.472e-10
-     - 8.415e-10
+     - 8.137e-10
+     - 8.666e-10
+     - 7.977e-10
+     - 8.438e-10
    * - droop\_v\_per\_s
      - settling
-     - 0.7063
-     - 0.9015
-     - 0.3947
-     - -4.699
+     - 0.265
+     - 0.6188
+     - -0.2088
+     - -5.64
    * - droop\_per\_s
      - settling
-     - 1.955
-     - 3.213
-     - 2.38
-     - -9.349
+     - 1.674
+     - 1.338
+     - 2.465
+     - -9.969
    * - noise\_track\_v
      - noise_track
      - 8.503e-05
@@ -852,10 +876,10 @@ runs on those parameters, for example for the 128-point record with noise:
      - 0.0001022
    * - noise\_hold\_v
      - noise_hold
-     - 0.0002106
-     - 6.25e-05
-     - 0.0001872
-     - 0.0003455
+     - 0.0001969
+     - 6.217e-05
+     - 0.0001802
+     - 0.0003168
 
 .. end generated model_parameters
 
@@ -863,9 +887,9 @@ The table below sets the model's figures against the transistor benches of the s
 every corner. The model's figures are taken with noise off. Where the model bench prints no such
 figure, the model's cell says so.
 
-.. begin generated comparison, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated comparison, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Model against transistors, sign-off run of commit 41bc0e2 on 2026-12-26
+.. list-table:: Model against transistors, sign-off run of commit c31b937 on 2026-12-26
    :header-rows: 1
    :widths: 8 30 12 16 14 6
 
@@ -877,111 +901,111 @@ figure, the model's cell says so.
      - Unit
    * - tt
      - SFDR at 8.125 MHz, noise off
-     - 102.5
-     - 101.9
-     - 0.599
+     - 99.99
+     - 101.1
+     - -1.073
      - dBc
    * - tt
      - SNDR at 8.125 MHz, noise off
-     - 102.4
-     - 101.6
-     - 0.845
+     - 99.93
+     - 100.7
+     - -0.799
      - dB
    * - tt
      - Gain
-     - -0.011
-     - -0.0065
+     - -0.0111
+     - -0.0066
      - -0.0045
      - dB
    * - tt
      - Settling error 10 ns into hold
-     - 0.00723
-     - 0.0072
-     - 3e-05
+     - 0.01343
+     - 0.0133
+     - 0.00013
      - mV
    * - ss_cold
      - SFDR at 8.125 MHz, noise off
-     - 68.69
-     - 68.06
-     - 0.625
+     - 65.59
+     - 65.12
+     - 0.47
      - dBc
    * - ss_cold
      - SNDR at 8.125 MHz, noise off
-     - 67.96
-     - 64.05
-     - 3.907
+     - 65.13
+     - 61.31
+     - 3.817
      - dB
    * - ss_cold
      - Gain
-     - -0.0105
-     - -0.0027
-     - -0.0078
+     - -0.0097
+     - -0.0015
+     - -0.0082
      - dB
    * - ss_cold
      - Settling error 10 ns into hold
-     - 0.1625
-     - 0.1431
-     - 0.01935
+     - 0.1858
+     - 0.3965
+     - -0.2107
      - mV
    * - ss_hot
      - SFDR at 8.125 MHz, noise off
-     - 87.49
-     - 75.74
-     - 11.75
+     - 85.23
+     - 72.97
+     - 12.26
      - dBc
    * - ss_hot
      - SNDR at 8.125 MHz, noise off
-     - 87.44
-     - 74.75
-     - 12.69
+     - 85.21
+     - 72.08
+     - 13.13
      - dB
    * - ss_hot
      - Gain
-     - -0.0155
-     - -0.0104
-     - -0.0051
+     - -0.0154
+     - -0.0094
+     - -0.006
      - dB
    * - ss_hot
      - Settling error 10 ns into hold
-     - 0.03014
-     - 0.0372
-     - -0.00706
+     - 0.03109
+     - 0.1077
+     - -0.07661
      - mV
    * - ff_hot
      - SFDR at 8.125 MHz, noise off
-     - 85.56
-     - 90.07
-     - -4.51
+     - 84.86
+     - 89.08
+     - -4.22
      - dBc
    * - ff_hot
      - SNDR at 8.125 MHz, noise off
-     - 83.85
-     - 89.96
-     - -6.11
+     - 83.39
+     - 89
+     - -5.61
      - dB
    * - ff_hot
      - Gain
      - -0.0218
-     - -0.016
-     - -0.0058
+     - -0.0162
+     - -0.0056
      - dB
    * - ff_hot
      - Settling error 10 ns into hold
-     - 0.0135
-     - 0.0135
-     - 0
+     - 0.01771
+     - 0.0177
+     - 1e-05
      - mV
 
 .. end generated comparison
 
 The model is held to the transistors at tt only, by the model_agreement row, where its SFDR lies
-0.60 dB from theirs in this run. Away from tt it is not fitted to them. Its SFDR then lies 0.6 dB
-above the transistors at ss_cold, 11.8 dB above at ss_hot and 4.5 dB below at ff_hot, so the
+1.07 dB from theirs in this run. Away from tt it is not fitted to them. Its SFDR then lies 0.5 dB
+above the transistors at ss_cold, 12.3 dB above at ss_hot and 4.2 dB below at ff_hot, so the
 transistor figures govern at those corners, and the model's SNDR there is an estimate. The planted
-model fault, Miller capacitors of 0.7 pF, is not caught by the model_agreement row in this run: the
-model bench stops at tt on its transfer block's residual of 1.046 uV rms, over its 1 uV bar (see
-Open items). The block simulations at ss_cold reach 329.2 mV of junction forward bias at the first
-hold after their start, the same case as the junction_fft row.
+model fault, Miller capacitors of 0.84 pF against 0.6 pF, is not caught by the model_agreement row
+in this run: the model bench stops at tt on its transfer block's residual of 1.437 uV rms, over its
+1 uV bar (see Open items). The block simulations at ss_cold reach 324.5 mV of junction forward bias
+at the first hold after their start, a case of the benches' start that no row judges.
 
 Layout
 ------
@@ -999,9 +1023,9 @@ check of the LU.b latch-up rule and the wide-metal spacing rules. The kit's LVS 
 schematic that holds isolbox devices, so the match of the extracted netlist against the schematic
 is taken from netgen, which runs before every simulation (see the open items).
 
-.. begin generated layout, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated layout, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
-.. list-table:: Drawn core, sign-off run of commit 41bc0e2 on 2026-12-26
+.. list-table:: Drawn core, sign-off run of commit c31b937 on 2026-12-26
    :header-rows: 1
    :widths: 40 60
 
@@ -1014,12 +1038,12 @@ is taken from netgen, which runs before every simulation (see the open items).
 
 .. end generated layout
 
-.. begin generated figure_layout, written by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_layout, written by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
 .. figure:: images/layout.png
    :width: 90%
 
-   The sampler, drawn core of mestrack, with the Cs array in the middle and a bootstrapped switch with its Cb on each side. Generated by tools/plots.py from the sign-off run of commit 41bc0e2 on 2026-12-26, drawn layers of the flattened GDS that the run extracted.
+   The sampler, drawn core of mestrack, with the Cs array in the middle and a bootstrapped switch with its Cb on each side. Generated by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, drawn layers of the flattened GDS that the run extracted.
 
 .. end generated figure_layout
 
@@ -1029,7 +1053,7 @@ Open items
 Every item below is open in the sign-off configuration. A row that is missed or not measured in
 the tables above is among them.
 
-.. begin generated open_items, written by tools/datasheet.py from the sign-off run of commit 41bc0e2 on 2026-12-26, edit the generator and not this block
+.. begin generated open_items, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
 .. list-table:: Open items
    :header-rows: 1
@@ -1037,20 +1061,18 @@ the tables above is among them.
 
    * - Item
      - State
-   * - mestrack:spec:junction_fft
-     - 305.2 mV at ss_cold against the project's 300 mV (186.9 to 305.2 mV over the corners, sign-off run of commit 41bc0e2), on a finger of the n-side xmain at 13.5 ns, the first hold after the bench's start. The benches start in track from an operating point in which Cb holds little charge, so the first hold is not boosted and the p-well stays high while the plate is taken to the output (design failures, p-well of xmain forward biased at the first hold after the start). From 25 ns on the worst junction of the sign-off run of commit e779293 was 134.2 mV. The model bench's block simulations, which start the same way, reach 329.2 mV at ss_cold in the run of 41bc0e2. A bench start that charges Cb before the first track is not made yet.
    * - mestrack:spec:junction_rampup
-     - 345.6 mV at tt against the project's 300 mV (294.8 mV at ss_cold, 274.2 at ss_hot, 218.8 at ff_hot, sign-off run of commit 41bc0e2). The p-well of xmain is forward biased against its input at the first hold of the supply ramp, at 0.41 V of supply, while the bench drives the input 47 mV below ground. Six recorded attempts in the design failures (Attempts on the junction at power-up) close ss_cold but not tt.
+     - 345.5 mV at tt against the project's 300 mV (294.5 mV at ss_cold, 275.0 at ss_hot, 218.8 at ff_hot, sign-off run of commit c31b937). The p-well of xmain is forward biased against its input at the first hold of the supply ramp, at 0.41 V of supply, while the bench drives the input 47 mV below ground. Six recorded attempts in the design failures (Attempts on the junction at power-up) close ss_cold but not tt.
    * - mestrack:spec:settling_mismatch
-     - The step bench gives a figure in 13 of 30 mismatch samples at tt (0.0053 to 0.0205 mV, sign-off run of commit 41bc0e2); in the other 17 the held common mode at the 10 ns read lies 2.0 to 6.8 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
+     - The step bench gives a figure in 12 of 30 mismatch samples at tt (0.0097 to 0.0338 mV, sign-off run of commit c31b937); in the other 18 the held common mode at the 10 ns read lies 2.0 to 6.7 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
    * - mestrack:spec:stress_clockstart_ramp
-     - -149.4 mV at ff_hot (-101.4 at tt, -54.6 at ss_cold, -58.9 at ss_hot, sign-off run of commit 41bc0e2): with the clock held in hold through the ramp the outputs stay latched at the supply, and at the first track after the start the weakly held cmhigh is kicked above the supply (xcmfb.xovn, 1.499 V drain to source at ff_hot). Nine recorded attempts (design failures, Overstress when the clock starts after power-up or after a long stop): the versions that let the lift act in a long hold meet this row but leave the operating points of the model's noise decks unsolved.
-   * - mestrack:faults:circuit_miller_0p7
-     - The planted fault tests/faults/circuit_miller_0p7.patch (Miller capacitors at 0.7 pF) is no longer caught by its row: with the CMFB's bleed, the faulted circuit's transfer block leaves a residual of 1.046 uV rms, over the model bench's 1 uV bar, so the bench stops with that error at tt instead of printing model_agreement, and signoff sees no row go from pass to fail (sign-off run of commit 41bc0e2). The fault stays in as a listed miss.
+     - -146.6 mV at ff_hot (-98.7 at tt, -54.2 at ss_cold, -58.0 at ss_hot, sign-off run of commit c31b937): with the clock held in hold through the ramp the outputs stay latched at the supply, and at the first track after the start the weakly held cmhigh is kicked above the supply (xcmfb.xovn, 1.497 V drain to source at ff_hot). Nine recorded attempts (design failures, Overstress when the clock starts after power-up or after a long stop): the versions that let the lift act in a long hold meet this row but leave the operating points of the model's noise decks unsolved.
+   * - mestrack:faults:circuit_miller_0p84
+     - The planted fault tests/faults/circuit_miller_0p84.patch (Miller capacitors at 0.84 pF against 0.6 pF) is not caught by its row: the faulted circuit's transfer block leaves a residual of 1.437 uV rms, over the model bench's 1 uV bar, so the bench stops with that error at tt instead of printing model_agreement, and signoff sees no row go from pass to fail (sign-off run of commit c31b937). The same happened to the 0.7 pF fault against 0.5 pF since the CMFB's bleed was added. The fault stays in as a listed miss.
    * - sampler:lvs
      - Tool: signoff's lvs check stops on every schematic that holds the kit's isolbox ("uses isolbox, which is neither a defined subcircuit nor a device of the kit"), although the kit defines isolbox as a subcircuit of its ngspice diodes.lib and signoff asks for the project's own extracted netlist of such a cell. The stand-in is signoff's own netgen match of that netlist (layout/extract.py on the drawn GDS) against the schematic, run in every spec bench, which reports that the circuits match uniquely.
    * - crossings
-     - The CMFB block deck misses stress (-20.39 mV) at ss with bcs passives, on its own unloaded phase inverters, which also push p2 over the limit of the CMFB refresh switch by 12.0 mV; the vcmi divider draws 25.14 uA at ff, 1.32 V, -40 C against the plan's 25 uA. A run of the whole IP at the crossings is not made yet. Every other block passes at every crossing (the crossings run of the design documents).
+     - The CMFB block deck misses stress at ss with bcs passives (-20.47 mV) and at ff, 1.32 V, -40 C (-0.041 mV), both on its own unloaded phase inverter that drives p2, whose overshoot at ss_bcs also takes the CMFB refresh switch 10.9 mV over its limit; the vcmi divider draws 25.14 uA at ff, 1.32 V, -40 C against the plan's 25 uA. A run of the whole IP at the crossings is not made yet. Every other block passes at every crossing (the crossings run of the design documents).
    * - fault_p1_load_on_p1b
      - The planted clock fault tests/faults/circuit_p1_load_on_p1b.patch (p1's load capacitor on p1b) is no longer caught: with the two-stage OTA and the CMFB, p1 also drives their switch gates, and with the fault the step bench's least stress margin at ss_cold stays +2.2 mV (sign-off run of commit 1ae903c). It is kept as a listed miss and has no [[fault]] entry; the circuit fault of the configuration is now the flip-around gate slip.
 

@@ -9,9 +9,9 @@ sweeps at each corner. The second group came from a
 later reading of the plan and is marked S1 to S4. Cases found while designing are marked D.
 Their figures come from the whole-IP benches run with tools/benchrun at the corner named, on the
 commits before and after the fix (D1 to D3 around b21bf65, D4 around 4e75c64, D6 around 2be2404,
-D5 in the attempts on OTA gain of the design failures, D7 to D11 in the design failures under the
+D5 in the attempts on OTA gain of the design failures, D7 to D12 in the design failures under the
 two-stage design and power-up, with the run folders named there), and every row they point to is judged in
-the sign-off run of commit 41bc0e2 that the README's table comes from.
+the sign-off run of commit c31b937 that the README's table comes from.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +218,11 @@ the sign-off run of commit 41bc0e2 that the README's table comes from.
      - high
      - Bleed from sense to the output common mode. Clock held in hold through power-up: open.
      - clock-start stress rows
+   * - D12
+     - Loop bench loaded through the next stage's gate, hiding 1 pF: pm_dm 49 deg at ss_cold.
+     - high
+     - Miller 0.6 pF, Rz 0.94 kohm; lag-lead leg in rsil, whose gain rises hot.
+     - pm rows, all crossings
 
 Two-stage OTA, CMFB and extraction
 ----------------------------------

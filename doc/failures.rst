@@ -505,6 +505,53 @@ Common mode slow to recover after power-up
    refreshed within a phase, so Cr is 0.4 pF and the lag capacitor 10 pF. rampup gives 15.0 mV (ss_hot)
    and 18.8 mV (ss_cold).
 
+Phase margins short with the next stage's 1 pF on the outputs
+   Cause: the loop bench loaded the outputs through the next stage's 8 um and 16 um sampling gate,
+   which at ss_cold near mid-rail barely conducts and hid most of its 1 pF, and the compensation had
+   been sized against that lighter load. With 1 pF of cap_cmim on each output pm_dm was 49.07 deg at
+   ss_cold, and pm_cm 54.56, 54.01 and 53.33 deg with tt, ss and ff transistors at 1.32 V and -40 C,
+   where no sign-off corner ran (loop bench, signoff sim of the working tree, extracted sampler).
+   Above the Miller zero the loop gain grows with Rz rather than falling with Cc, so the crossing sits
+   near the higher poles. The attempts below ran the loop bench at ss_cold and at the three cold
+   1.32 V crossings and the step bench at ss_hot (and ss_cold from attempt 5 on), on copies of the
+   working tree (run folders not kept).
+
+   1. Miller capacitors of 0.6 and 0.65 pF, Rz 1.2 kohm: pm_dm 55.7 and 58.3 deg at ss_cold, pm_cm
+      at least 61.8 and 65.5 deg cold at 1.32 V; with 0.65 pF the step bench's held common mode at
+      ss_hot was 2.34 and 2.50 mV from vocm at the 10 ns read, outside its 2 mV window (1.72 and
+      1.83 mV before). Not kept.
+   2. Rz alone: 1.6 kohm lifted the crossing to 476 MHz and gave 31.0 deg at ss_cold; 1.0 and
+      0.8 kohm gave 53.1 and 52.7 deg, with pm_cm down to 51.3 and 48.7 deg at ff, 1.32 V, -40 C.
+      Not kept.
+   3. Miller capacitors of 0.6, 0.65 and 0.7 pF with Rz 1 kohm: pm_dm 61.1, 64.7 and 68.1 deg at
+      ss_cold, pm_cm at least 59.3, 62.7 and 65.9 deg cold at 1.32 V, but the held common mode at
+      ss_hot was 2.40 mV (0.6 pF) and 2.58 mV (0.65 pF) at the read, and the fft bench at ss_cold
+      fell from 68.06 to 64.85 dBc (0.65 pF). Not kept.
+   4. 16 % more second-stage current (drivers 56 um, sources 256 um): the crossing rose with gm2 and
+      pm_dm fell to 48.6 deg at ss_cold, 51.9 deg with 0.55 pF. Not kept.
+   5. Rz and the lag-lead leg in silicided poly, whose +3100 ppm/K raises the loops' gain hot and
+      lowers it cold against their transistors' gm: pm_dm 64.3 deg at ss_cold and pm_cm at least
+      64.0 deg with 0.65 pF, pm_cm at least 61.6 deg cold at 1.32 V with 0.6 pF, but the step bench
+      at ss_hot missed settling by 0.94 mV (0.6 pF) and 1.82 mV (0.65 pF), as the hot Rz of
+      1.55 kohm put the zero below the closed-loop band and left a slow tail. Not kept.
+   6. 0.6 pF and 1 kohm as in attempt 3, with the CMFB's lag-lead leg alone in silicided poly: every
+      margin met (pm_dm 61.14 to 78.38 deg, pm_cm 60.34 to 71.15 deg at the sign-off corners and the
+      twelve crossings) and the held common mode at ss_hot was 1.12 mV at the read, but at tt the
+      step's tail was a fast settling with a slow doublet of 0.03 % of the step, where the model's fit
+      band ends, and the model bench stopped with "settling tail is not exponential (log residual
+      0.263)", so the model rows had no figure (margins and model from make signoff-all in the
+      working tree, the held common mode from a copy). Not kept.
+
+   Fix: Miller capacitors of 0.6 pF, Rz of 0.94 kohm in rppd, and the CMFB's 4 kohm lag-lead leg in
+   silicided poly, which speeds the common-mode loop hot and slows it cold. With 0.94 kohm the tail
+   at tt is one exponential of 0.62 ns after a small overshoot, and it fits at the other corners as
+   well (the model's settling deck of that run, rerun with 0.94 kohm). In the sign-off run of commit c31b937 (make signoff-all in the working tree): pm_dm 61.76 to
+   76.37 deg and pm_cm 59.12 to 69.04 deg over the four corners and the twelve crossings, the held
+   common mode at most 1.09 mV (ss_hot) and 1.51 mV (ss_cold) from vocm at the step bench's read.
+   The slower loop costs settling and distortion at the slow corners: settling 0.3965 mV at ss_cold
+   (0.1431 mV in the run of 41bc0e2), SFDR 65.12 dBc at ss_cold and 72.97 dBc at ss_hot (68.06 and
+   75.74 dBc), model_agreement 1.073 dB (0.599 dB). junction_fft is met there, 296.4 mV at ss_cold.
+
 Attempts on the held common mode, two-stage design
 --------------------------------------------------
 

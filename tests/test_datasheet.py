@@ -264,3 +264,57 @@ def test_phase_delays_fail_on_a_phase_that_never_moves():
     nodes = {"clk": clock, "xdut.p1e": clock, "xdut.p1": clock, "xdut.p2": numpy.zeros_like(time)}
     with pytest.raises(datasheet.DatasheetError):
         datasheet.phase_delays(time, nodes, 1.2)
+
+
+CROSSED = """
+[[corner]]
+name = "tt"
+[[corner]]
+name = "ss_cold"
+
+[[spec]]
+name = "pm_crossings"
+figure = "loop.pm_dm_deg"
+min = 55
+unit = "deg"
+about = "phase margin at each crossing"
+corners = ["tt", "ss_cold"]
+at = {vdd = [1.08, 1.32], temp = [-40, 125]}
+"""
+
+
+def crossed_run(folder, values, logs=None):
+    make_run(folder, values, logs)
+    (folder / "configuration.toml").write_text(CROSSED)
+    return datasheet.load(folder, "abc1234", "2026-12-25", [folder / "configuration.toml"])
+
+
+def test_crossing_row_names_the_crossing_of_each_extreme(tmp_path):
+    values = [("pm_crossings", f"{corner} temp={temp} vdd={vdd}", 60.0 + index)
+              for index, (corner, temp, vdd) in enumerate((corner, temp, vdd) for corner in ("tt", "ss_cold")
+                                                          for temp in (-40, 125) for vdd in (1.08, 1.32))]
+    low, typ, high, remark = datasheet.summary(crossed_run(tmp_path, values), "pm_crossings")
+    assert low == "60 (tt devices, 1.08 V, -40 C)"
+    assert high == "67 (ss_cold devices, 1.32 V, 125 C)"
+    assert typ == "n/a" and remark == "over 8 crossings"
+
+
+def test_crossing_without_a_value_is_read_from_its_own_run(tmp_path):
+    # only one crossing printed a figure, and another printed none: neither is taken as the nominal run's
+    logs = {"loop/ss_cold_temp_-40_vdd_1.08:run.log": "pm_dm_deg = 58.5\n", "loop/ss_cold:run.log": "pm_dm_deg = 70\n",
+            "loop/tt_temp_125_vdd_1.32:run.log": "loop: no phase margin is printed\n"}
+    found = datasheet.figures(crossed_run(tmp_path, [], logs), "pm_crossings")
+    assert found["ss_cold devices, 1.08 V, -40 C"].values == [58.5]
+    assert found["tt devices, 1.32 V, 125 C"].missing == "not measured"
+    assert found["tt devices, 1.08 V, -40 C"].missing == "not run"
+
+
+def test_crossings_are_named_as_signoff_writes_them():
+    import results_table
+
+    row = {"corners": ["ff_hot"], "at": {"vdd": [1.08, 1.32], "temp": -40}}
+    assert results_table.crossings(row) == [
+        ("ff_hot devices, 1.08 V, -40 C", "ff_hot temp=-40 vdd=1.08", "ff_hot_temp_-40_vdd_1.08"),
+        ("ff_hot devices, 1.32 V, -40 C", "ff_hot temp=-40 vdd=1.32", "ff_hot_temp_-40_vdd_1.32"),
+    ]
+    assert results_table.where_key("tt, 3sigma of 30 samples") == "tt"

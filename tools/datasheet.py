@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy
 
-from results_table import limit, specification
+from results_table import crossings, limit, specification, where_key
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -101,7 +101,9 @@ def read_values(folder):
     for number, line in enumerate(reader, start=2):
         try:
             value = float(line["value"])
-            corner = line["where"].replace(",", " ").split()[0]
+            corner = where_key(line["where"])
+            if not corner.split():
+                raise ValueError("no corner")
         except (TypeError, ValueError, IndexError, AttributeError):
             raise DatasheetError(f"{path}: line {number} does not parse: {line}")
         if not math.isfinite(value) or not line["row"] or None in line:
@@ -197,6 +199,12 @@ def figures(run, name):
     row = run.spec[name]
     bench, quantity = row["figure"].split(".", 1)
     found = {}
+    if "at" in row:
+        # a row run at each supply and temperature crossing: one figure per crossing, named by its label
+        for label, where, folder_name in crossings(row):
+            listed = run.values.get(name, {}).get(where)
+            found[label] = Figure(list(listed)) if listed else bench_figure(run.folder, bench, folder_name, quantity)
+        return found
     for corner in row_corners(run, row):
         listed = run.values.get(name, {}).get(corner)
         if listed:
@@ -227,7 +235,7 @@ def missing_word(found):
 def summary(run, name):
     """Min, typ, max cells and the remark of a row."""
     row, found = run.spec[name], figures(run, name)
-    corners = row_corners(run, row)
+    corners = list(found) if "at" in row else row_corners(run, row)
     ends = extremes(found, corners)
     if ends is None:
         word = missing_word(found)
@@ -247,6 +255,8 @@ def summary(run, name):
         return number_text(low), typ, number_text(high), "; ".join(remarks)
     if "tt" not in corners:
         typ = "n/a"
+        if "at" in row:
+            remarks.insert(0, f"over {len(found)} crossings")
     elif found["tt"].values:
         typ = number_text(found["tt"].values[0])
     else:

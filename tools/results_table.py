@@ -25,6 +25,44 @@ def limit(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def crossings(row):
+    """(label, where, run folder name) of each supply and temperature crossing that a row's 'at' sets,
+    at each of its corners, in the words signoff writes them."""
+    at = row.get("at", {})
+    keys = sorted(at)
+    cases = [[]]
+    for key in keys:
+        values = at[key] if isinstance(at[key], list) else [at[key]]
+        cases = [case + [(key, value)] for case in cases for value in values]
+    found = []
+    for corner in row.get("corners", CORNERS):
+        for case in cases:
+            where = " ".join([corner] + [f"{key}={value:g}" for key, value in case])
+            folder = "_".join([corner] + [f"{key}_{value:g}" for key, value in case])
+            found.append((crossing_label(where), where, folder))
+    return found
+
+
+def crossing_label(where):
+    """'ss_cold temp=-40 vdd=1.32' as 'ss_cold devices, 1.32 V, -40 C'."""
+    words = where.split()
+    settings = dict(word.split("=", 1) for word in words[1:])
+    parts = [f"{words[0]} devices"]
+    if "vdd" in settings:
+        parts.append(f"{float(settings['vdd']):g} V")
+    if "temp" in settings:
+        parts.append(f"{float(settings['temp']):g} C")
+    return ", ".join(parts)
+
+
+def where_key(where):
+    """A corner name, or the whole 'corner key=value ...' of a run at a crossing that a row's 'at' sets."""
+    words = where.replace(",", " ").split()
+    if not words:
+        return where
+    return " ".join(words) if any("=" in word for word in words[1:]) else words[0]
+
+
 def printed(folder, row, corner):
     """The figure that a run printed, for rows that signoff left without a value at some corner."""
     bench, name = row.get("figure", ".").split(".", 1)
@@ -73,7 +111,7 @@ def main(argv):
     figures, units, order = {}, {}, []
     for row in rows:
         name, where = row["row"], row["where"]
-        corner = where.replace(",", " ").split()[0] if where.split() else where
+        corner = where_key(where)
         if name not in figures:
             order.append(name)
         units[name] = row["unit"]
@@ -81,7 +119,7 @@ def main(argv):
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Unit | Status |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
     order += [name for name in spec if name not in order]
-    for name in order:
+    for name in [name for name in order if "at" not in spec.get(name, {})]:
         cells = []
         for corner in CORNERS:
             found = figures.get(name, {}).get(corner)
@@ -97,6 +135,22 @@ def main(argv):
                 cells.append(f"{min(found):.4g} to {max(found):.4g} ({len(found)} samples)")
         unit = units.get(name, spec.get(name, {}).get("unit", ""))
         print(f"| {name} | {limit(spec.get(name, {}))} | " + " | ".join(cells) + f" | {unit} | {status.get(name, '')} |")
+    crossed = [name for name in order if "at" in spec.get(name, {})]
+    if crossed:
+        print()
+        print("| Row | Devices and passives of | Supply | Temperature | Figure | Limit | Unit | Status |")
+        print("|---|---|---|---|---|---|---|---|")
+    for name in crossed:
+        row = spec[name]
+        for label, where, folder_name in crossings(row):
+            found = figures.get(name, {}).get(where)
+            if found:
+                cell = f"{found[0]:.4g}"
+            else:
+                cell = printed(folder, {"figure": row["figure"]}, folder_name)
+            settings = dict(word.split("=", 1) for word in where.split()[1:])
+            print(f"| {name} | {where.split()[0]} | {float(settings.get('vdd', 'nan')):g} V | {float(settings.get('temp', 'nan')):g} C | "
+                  f"{cell} | {limit(row)} | {row.get('unit', '')} | {status.get(name, '')} |")
 
 
 if __name__ == "__main__":

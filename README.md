@@ -30,45 +30,76 @@ simulated as its extracted layout (layout/extract.py on the drawn GDS) and the o
 schematics, which signoff reports as "on the schematic" because those blocks have no layout. The
 model rows come from the real-number model, whose parameters the model bench fits at each corner
 from block simulations of the same netlists; stress_model is the transistors' stress over those
-block simulations. The figures are from the sign-off run of commit 41bc0e2 on 2026-12-26
-(`make signoff-all` in the working tree: SIGNOFF FAIL for signoff/mestrack.toml on the planted
-Miller fault, whose row was added to `signoff/pending` after the run, and then `signoff run
-signoff/sampler.toml`), and the table is
+block simulations. The figures are from the sign-off run of commit c31b937 on 2026-12-26
+(`make signoff-all` in the working tree: SIGNOFF FAIL for signoff/mestrack.toml on the open item of
+junction_fft, which is met in this run and was removed from `signoff/pending` after it, and then
+`signoff run signoff/sampler.toml`), and the tables are
 generated from that run's report by `tools/results_table.py`. Every row that is missed or not
 measured is listed with its reason in `signoff/pending`. The datasheet (doc/datasheet.rst) sets the
 same run out by parameter, with the model set against the transistors at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least -0.5, at most 0.5 | -0.0065 |  |  |  | dB | met on the schematic |
-| function | at least -0.5, at most 0.5 | -0.0065 | -0.0027 | -0.0104 | -0.016 | dB | met on the schematic |
-| sfdr | at least 60 | 101.9 | 68.06 | 75.74 | 90.07 | dBc | met on the schematic |
-| settling | at most 0.5 | 0.0072 | 0.1431 | 0.0372 | 0.0135 | mV | met on the schematic |
-| stress_fft | at least 0 | 8.626 | 2.384 | 10.26 | 12.93 | mV | met on the schematic |
-| stress_step | at least 0 | 8.639 | 2.417 | 10.15 | 11.87 | mV | met on the schematic |
-| stress_droop | at least 0 | 8.645 | 2.511 | 10.27 | 12.91 | mV | met on the schematic |
-| stress_rampup | at least 0 | 8.662 | 2.384 | 10.25 | 12.84 | mV | met on the schematic |
-| stress_offset | at least 0 | 7.903 to 9.279 (30 samples) |  |  |  | mV | met on the schematic |
-| stress_model | at least 0 | 8.565 | 2.417 | 9.859 | 11.87 | mV | met on the schematic |
-| droop | at most 2 |  |  |  | 0.001 | mV | met on the schematic |
+| function_tt | at least -0.5, at most 0.5 | -0.0066 |  |  |  | dB | met on the schematic |
+| function | at least -0.5, at most 0.5 | -0.0066 | -0.0015 | -0.0094 | -0.0162 | dB | met on the schematic |
+| sfdr | at least 60 | 101.1 | 65.12 | 72.97 | 89.08 | dBc | met on the schematic |
+| settling | at most 0.5 | 0.0133 | 0.3965 | 0.1077 | 0.0177 | mV | met on the schematic |
+| stress_fft | at least 0 | 8.624 | 2.38 | 10.26 | 12.96 | mV | met on the schematic |
+| stress_step | at least 0 | 8.628 | 2.733 | 10.16 | 11.86 | mV | met on the schematic |
+| stress_droop | at least 0 | 8.637 | 2.338 | 10.26 | 12.94 | mV | met on the schematic |
+| stress_rampup | at least 0 | 8.641 | 2.84 | 10.29 | 12.88 | mV | met on the schematic |
+| stress_offset | at least 0 | 7.895 to 9.237 (30 samples) |  |  |  | mV | met on the schematic |
+| stress_model | at least 0 | 8.559 | 2.461 | 9.859 | 11.86 | mV | met on the schematic |
+| droop | at most 2 |  |  |  | 0.0036 | mV | met on the schematic |
 | offset | at least -10, at most 10 | -8.579 to 7.22 (3sigma) |  |  |  | mV | met on the schematic |
-| pm_dm | at least 55 | 82.52 | 59.85 | 86.09 | 70.54 | deg | met on the schematic |
-| pm_cm | at least 55 | 65.66 | 74.14 | 69.28 | 61.28 | deg | met on the schematic |
+| pm_dm | at least 55 | 75.04 | 61.76 | 75.38 | 70.02 | deg | met on the schematic |
+| pm_cm | at least 55 | 62.75 | 69.04 | 62.62 | 59.12 | deg | met on the schematic |
 | power | at most 3 | 2.457 |  |  |  | mW | met on the schematic |
 | startup | at least 1 | 1 | 1 | 1 | 1 |  | met on the schematic |
-| model_agreement | at most 1.5 | 0.599 |  |  |  | dB | met on the schematic |
-| model_sndr | at least 58 (stretch) | 65.4 | 66.35 | 66.01 | 61.35 | dB | met on the schematic (stretch) |
-| junction_fft | at most 300 | 228.6 | 305.2 | 186.9 | 202.2 | mV | missed on the schematic |
-| junction_step | at most 300 | 244.4 | 232.3 | 193.6 | 219.1 | mV | met on the schematic |
-| junction_droop | at most 300 | 243.9 | 232.2 | 193.5 | 219 | mV | met on the schematic |
-| junction_rampup | at most 300 | 345.6 | 294.8 | 274.2 | 218.8 | mV | missed on the schematic |
-| junction_rampup_zero | at most 300 | 200.1 | 282.6 | 172.1 | 168 | mV | met on the schematic |
+| model_agreement | at most 1.5 | 1.073 |  |  |  | dB | met on the schematic |
+| model_sndr | at least 58 (stretch) | 65.9 | 64.16 | 66.22 | 62.04 | dB | met on the schematic (stretch) |
+| junction_fft | at most 300 | 228.7 | 296.4 | 187 | 202.1 | mV | met on the schematic |
+| junction_step | at most 300 | 249.1 | 232.4 | 193.6 | 219 | mV | met on the schematic |
+| junction_droop | at most 300 | 248.6 | 232.3 | 193.6 | 219 | mV | met on the schematic |
+| junction_rampup | at most 300 | 345.5 | 294.5 | 275 | 218.8 | mV | missed on the schematic |
+| junction_rampup_zero | at most 300 | 200.2 | 282.7 | 172.5 | 168 | mV | met on the schematic |
 | startup_zero | at least 1 | 1 | 1 | 1 | 1 |  | met on the schematic |
-| stress_rampup_zero | at least 0 | 8.64 | 2.459 | 10.31 | 12.83 | mV | met on the schematic |
-| stress_clockstart_ramp | at least 0 | -101.4 | -54.63 | -58.92 | -149.4 | mV | missed on the schematic |
-| stress_clockstart_hold | at least 0 | 8.667 | 2.346 | 10.29 | 12.95 | mV | met on the schematic |
-| stress_clockstart_track | at least 0 | 8.627 | 2.358 | 10.26 | 12.87 | mV | met on the schematic |
-| settling_mismatch | at most 0.5 | 0.0053 to 0.0205 in 13 of 30 samples |  |  |  | mV | not measured |
+| stress_rampup_zero | at least 0 | 8.636 | 2.477 | 10.27 | 12.87 | mV | met on the schematic |
+| stress_clockstart_ramp | at least 0 | -98.72 | -54.23 | -57.99 | -146.6 | mV | missed on the schematic |
+| stress_clockstart_hold | at least 0 | 8.658 | 2.457 | 10.26 | 12.98 | mV | met on the schematic |
+| stress_clockstart_track | at least 0 | 8.638 | 2.666 | 10.25 | 12.94 | mV | met on the schematic |
+| settling_mismatch | at most 0.5 | 0.0097 to 0.0338 in 12 of 30 samples |  |  |  | mV | not measured |
+
+The phase-margin rows of the project's own configuration are also run at each crossing of 1.08 V and
+1.32 V with -40 C and 125 C, with the devices and passives of the corner named (tt typical, ss_cold
+wcs, ff_hot bcs), and the loop bench loads each output with 1 pF of cap_cmim:
+
+| Row | Devices and passives of | Supply | Temperature | Figure | Limit | Unit | Status |
+|---|---|---|---|---|---|---|---|
+| pm_dm_crossings | tt | 1.08 V | -40 C | 71.25 | at least 55 | deg | met on the schematic |
+| pm_dm_crossings | tt | 1.32 V | -40 C | 74.63 | at least 55 | deg | met on the schematic |
+| pm_dm_crossings | tt | 1.08 V | 125 C | 72.97 | at least 55 | deg | met on the schematic |
+| pm_dm_crossings | tt | 1.32 V | 125 C | 73.18 | at least 55 | deg | met on the schematic |
+| pm_dm_crossings | ss_cold | 1.08 V | -40 C | 61.76 | at least 55 | deg | met on the schematic |
+| pm_dm_crossings | ss_cold | 1.32 V | -40 C | 75.6 | at least 55 | deg | met on the schematic |
+| pm_dm_crossings | ss_cold | 1.08 V | 125 C | 75.38 | at least 55 | deg | met on the schematic |
+| pm_dm_crossings | ss_cold | 1.32 V | 125 C | 76.37 | at least 55 | deg | met on the schematic |
+| pm_dm_crossings | ff_hot | 1.08 V | -40 C | 71.07 | at least 55 | deg | met on the schematic |
+| pm_dm_crossings | ff_hot | 1.32 V | -40 C | 71.86 | at least 55 | deg | met on the schematic |
+| pm_dm_crossings | ff_hot | 1.08 V | 125 C | 69.97 | at least 55 | deg | met on the schematic |
+| pm_dm_crossings | ff_hot | 1.32 V | 125 C | 70.02 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | tt | 1.08 V | -40 C | 65.83 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | tt | 1.32 V | -40 C | 64.76 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | tt | 1.08 V | 125 C | 61.01 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | tt | 1.32 V | 125 C | 60.01 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | ss_cold | 1.08 V | -40 C | 69.04 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | ss_cold | 1.32 V | -40 C | 67.1 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | ss_cold | 1.08 V | 125 C | 62.62 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | ss_cold | 1.32 V | 125 C | 61.04 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | ff_hot | 1.08 V | -40 C | 62.96 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | ff_hot | 1.32 V | -40 C | 62.51 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | ff_hot | 1.08 V | 125 C | 59.68 | at least 55 | deg | met on the schematic |
+| pm_cm_crossings | ff_hot | 1.32 V | 125 C | 59.12 | at least 55 | deg | met on the schematic |
 
 The drawn core is judged in its own configuration, signoff/sampler.toml, in the run that followed
 (SIGNOFF OPEN):
@@ -80,32 +111,32 @@ The drawn core is judged in its own configuration, signoff/sampler.toml, in the 
 | Extraction | 777.9 fF of wiring capacitance |
 | Own rule check (`make rules`) | no violation, farthest N+ point 6.4 um from a substrate tie, no wide-metal pair within the search distance |
 | Size | 292.9 um by 119.7 um, 35,057 um2 |
-| core_stress | 8.639 (tt), 2.417 (ss_cold), 10.154 (ss_hot), 11.865 (ff_hot) mV, at least 0, met on the extracted core |
+| core_stress | 8.628 (tt), 2.733 (ss_cold), 10.156 (ss_hot), 11.858 (ff_hot) mV, at least 0, met on the extracted core |
 
 In that run the flip-around gate on p2b was caught by settling (no figure at any corner). The
-Miller capacitors at 0.7 pF were not caught by model_agreement: the model bench stopped at tt on its
-transfer block's residual of 1.046 uV rms, over its 1 uV bar, so no row went from pass to fail
-(listed in `signoff/pending`). The layout fault was caught by the kit's DRC.
+Miller capacitors at 0.84 pF against 0.6 pF were not caught by model_agreement: the model bench
+stopped at tt on its transfer block's residual of 1.437 uV rms, over its 1 uV bar, so no row went
+from pass to fail (listed in `signoff/pending`). The layout fault was caught by the kit's DRC.
 
 Run times of one bench at one corner in that run, with the runs sharing the 8 cores (the model
 bench runs up to three ngspice processes of its own):
 
 | Bench | Runs | Seconds per run | Budget |
 |---|---|---|---|
-| fft | 4 corners | 313 to 332 | 300 |
-| step | 4 corners and 30 samples at tt | 62 to 89 | 120 |
-| droop | 4 corners | 38 to 41 | 90 |
-| rampup | 4 corners | 155 to 163 | 180 |
-| rampup_zero | 4 corners | 219 to 255 | 180 |
-| clockstart_ramp | 4 corners | 261 to 298 | none in the plan |
-| clockstart_hold | 4 corners | 133 to 153 | none in the plan |
-| clockstart_track | 4 corners | 141 to 149 | none in the plan |
-| loop | 4 corners | 241 to 301 | 60 |
-| offset | 30 samples at tt | 21 to 47 | 30 |
-| model | 4 corners | 412 to 598 | 10 minutes of ngspice time at tt, 4 elsewhere |
-| planted faults | circuit faults at 4 corners and at tt | 306 in all | |
+| fft | 4 corners | 377 to 406 | 300 |
+| step | 4 corners and 30 samples at tt | 86 to 124 | 120 |
+| droop | 4 corners | 39 to 46 | 90 |
+| rampup | 4 corners | 220 to 236 | 180 |
+| rampup_zero | 4 corners | 359 to 395 | 180 |
+| clockstart_ramp | 4 corners | 383 to 443 | none in the plan |
+| clockstart_hold | 4 corners | 199 to 202 | none in the plan |
+| clockstart_track | 4 corners | 199 to 218 | none in the plan |
+| loop | 4 corners and 12 crossings | 281 to 318 at the corners, 91 to 147 at the crossings | 60 |
+| offset | 30 samples at tt | 27 to 82 | 30 |
+| model | 4 corners | 566 to 829 | 10 minutes of ngspice time at tt, 4 elsewhere |
+| planted faults | circuit faults at 4 corners and at tt | 378 in all | |
 
-The spec check of signoff/mestrack.toml took 1452 s of wall time and its planted faults 306 s on
+The spec check of signoff/mestrack.toml took 2216 s of wall time and its planted faults 378 s on
 8 cores. The model bench's time is measured on cores shared with the other benches, and its ngspice
 time alone was not read in this run. The loop bench runs several times longer than the plan's
 budget on those shared cores. A cell left empty is a corner that the row does not name, and "no
