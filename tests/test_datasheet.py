@@ -313,7 +313,7 @@ def test_crossings_are_named_as_signoff_writes_them():
     import results_table
 
     row = {"corners": ["ff_hot"], "at": {"vdd": [1.08, 1.32], "temp": -40}}
-    assert results_table.crossings(row) == [
+    assert [case[:3] for case in results_table.crossings(row)] == [
         ("ff_hot devices, 1.08 V, -40 C", "ff_hot temp=-40 vdd=1.08", "ff_hot_temp_-40_vdd_1.08"),
         ("ff_hot devices, 1.32 V, -40 C", "ff_hot temp=-40 vdd=1.32", "ff_hot_temp_-40_vdd_1.32"),
     ]

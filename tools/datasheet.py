@@ -201,7 +201,7 @@ def figures(run, name):
     found = {}
     if "at" in row:
         # a row run at each supply and temperature crossing: one figure per crossing, named by its label
-        for label, where, folder_name in crossings(row):
+        for label, where, folder_name, _ in crossings(row):
             listed = run.values.get(name, {}).get(where)
             found[label] = Figure(list(listed)) if listed else bench_figure(run.folder, bench, folder_name, quantity)
         return found

@@ -26,33 +26,21 @@ def limit(row):
 
 
 def crossings(row):
-    """(label, where, run folder name) of each supply and temperature crossing that a row's 'at' sets,
-    at each of its corners, in the words signoff writes them."""
+    """(label, where, run folder name, settings) of each supply and temperature crossing that a row's
+    'at' sets, at each of its corners, with where and the folder in the words signoff writes them."""
     at = row.get("at", {})
-    keys = sorted(at)
-    cases = [[]]
-    for key in keys:
+    cases = [{}]
+    for key in sorted(at):
         values = at[key] if isinstance(at[key], list) else [at[key]]
-        cases = [case + [(key, value)] for case in cases for value in values]
+        cases = [{**case, key: value} for case in cases for value in values]
     found = []
     for corner in row.get("corners", CORNERS):
         for case in cases:
-            where = " ".join([corner] + [f"{key}={value:g}" for key, value in case])
-            folder = "_".join([corner] + [f"{key}_{value:g}" for key, value in case])
-            found.append((crossing_label(where), where, folder))
+            where = " ".join([corner] + [f"{key}={value:g}" for key, value in case.items()])
+            folder = "_".join([corner] + [f"{key}_{value:g}" for key, value in case.items()])
+            words = [f"{corner} devices"] + [f"{case[key]:g} {unit}" for key, unit in (("vdd", "V"), ("temp", "C")) if key in case]
+            found.append((", ".join(words), where, folder, case))
     return found
-
-
-def crossing_label(where):
-    """'ss_cold temp=-40 vdd=1.32' as 'ss_cold devices, 1.32 V, -40 C'."""
-    words = where.split()
-    settings = dict(word.split("=", 1) for word in words[1:])
-    parts = [f"{words[0]} devices"]
-    if "vdd" in settings:
-        parts.append(f"{float(settings['vdd']):g} V")
-    if "temp" in settings:
-        parts.append(f"{float(settings['temp']):g} C")
-    return ", ".join(parts)
 
 
 def where_key(where):
@@ -142,15 +130,13 @@ def main(argv):
         print("|---|---|---|---|---|---|---|---|")
     for name in crossed:
         row = spec[name]
-        for label, where, folder_name in crossings(row):
+        for label, where, folder_name, case in crossings(row):
             found = figures.get(name, {}).get(where)
-            if found:
-                cell = f"{found[0]:.4g}"
-            else:
-                cell = printed(folder, {"figure": row["figure"]}, folder_name)
-            settings = dict(word.split("=", 1) for word in where.split()[1:])
-            print(f"| {name} | {where.split()[0]} | {float(settings.get('vdd', 'nan')):g} V | {float(settings.get('temp', 'nan')):g} C | "
-                  f"{cell} | {limit(row)} | {row.get('unit', '')} | {status.get(name, '')} |")
+            cell = f"{found[0]:.4g}" if found else printed(folder, {"figure": row["figure"]}, folder_name)
+            supply = f"{case['vdd']:g} V" if "vdd" in case else ""
+            temperature = f"{case['temp']:g} C" if "temp" in case else ""
+            print(f"| {name} | {where.split()[0]} | {supply} | {temperature} | {cell} | {limit(row)} | {row.get('unit', '')} | "
+                  f"{status.get(name, '')} |")
 
 
 if __name__ == "__main__":
