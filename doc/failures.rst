@@ -928,6 +928,17 @@ Model noise drawn near the middle for every small seed
    first draw is dropped. Seed 1 now lands 0.86 dB high, inside the 1 dB that the scatter of a
    128-point record allows.
 
+Agreement figure moving with the order of the extracted netlist
+   Cause: Magic writes the sampler's capacitors in a different order, with their nodes swapped, on
+   every extraction, and ngspice's transistor fft at tt, whose largest spur is a third harmonic near
+   101 dBc, moved by 0.4 dB with that order. The same commit gave model_agreement 1.073 dB in its
+   sign-off run here, 1.452 dB in one run of .ci/run and 1.506 dB in another, over the
+   specification's 1.5 dB, so CI failed (commit 791ea51). Fix: the project's extraction writes its
+   devices in the order of their numbers and its capacitors sorted by their nodes, so two extractions
+   of one layout give the same file; the model bench then gave 1.157 dB (signoff sim of the model
+   bench at tt, working tree). The spread of the three earlier runs stays the measure of how far that
+   figure can be trusted.
+
 Settling fit refusing a step that does not slew
    Cause: with the Miller capacitors at 0.7 pF the output barely slews, and the fit stopped with
    "step response slews only to 30 % of its target" (model bench, tt, planted-fault trial). Fix: a

@@ -222,6 +222,25 @@ def plain_names(lines, boxes, ports):
     return [rename(line) for line in lines], [rename(line) for line in boxes]
 
 
+def fixed_order(lines):
+    """Magic writes the same capacitors in a different order and with their nodes swapped from run to run,
+    and ngspice's results move with the order of its matrix. Devices keep Magic's names in the order of
+    their numbers; capacitors take their nodes in name order, sorted, and are numbered again."""
+    def number(name):
+        digits = re.sub(r"\D", "", name)
+        return int(digits) if digits else -1
+    devices, capacitors = [], []
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() == "c":
+            capacitors.append((*sorted(words[1:3]), *words[3:]))
+        else:
+            devices.append(line)
+    devices.sort(key=lambda line: (line[0].lower(), number(line.split()[0]), line))
+    capacitors.sort()
+    return devices + [f"C{index} {' '.join(words)}" for index, words in enumerate(capacitors)]
+
+
 def nets_of(lines):
     nets = set()
     for line in lines:
@@ -270,6 +289,7 @@ def extract(gds, schematic, cell, output, folder):
                      f"l={well['l']:.3f}u w={well['w']:.3f}u")
 
     lines, boxes = plain_names(lines, boxes, ports)
+    lines = fixed_order(lines)
     used = nets_of(lines + boxes) | {substrate}
     missing = [port for port in ports if port not in used]
     if missing:

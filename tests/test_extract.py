@@ -173,3 +173,14 @@ def test_isolated_device_end_to_end(tmp_path):
     assert "xisolbox1 s vdd vss isolbox l=6.000u w=7.000u" in lines
     wiring = sum(float(line.split()[3].rstrip("f")) for line in lines if line.startswith("C"))
     assert 1.0 < wiring < 10.0
+
+
+def test_fixed_order_does_not_depend_on_magic_order():
+    # two orders in which Magic wrote the same netlist: capacitors shuffled, their nodes swapped
+    first = ["X10 a b vss sg13_lv_nmos w=1u l=0.13u", "C0 a b 1f", "X2 b c vss rppd w=0.5u l=2u",
+             "C1 vdd a 0", "C2 b vss 0.5f"]
+    second = ["C4 vss b 0.5f", "X2 b c vss rppd w=0.5u l=2u", "C7 a vdd 0", "C9 b a 1f",
+              "X10 a b vss sg13_lv_nmos w=1u l=0.13u"]
+    assert extract.fixed_order(first) == extract.fixed_order(second) == [
+        "X2 b c vss rppd w=0.5u l=2u", "X10 a b vss sg13_lv_nmos w=1u l=0.13u",
+        "C0 a b 1f", "C1 a vdd 0", "C2 b vss 0.5f"]
