@@ -79,7 +79,7 @@ The subcircuit is ``mestrack`` with its pins in the order below.
    * - clk
      - input
      - 0 V to vdd
-     - 40 MHz, 50 % duty, 100 ps edges (10 % to 90 %), driven through 100 ohm. High is track.
+     - 40 MHz, 50 % duty, 100 ps edges (10 % to 90 %), driven through 100 ohm. High is track. It must run while vdd rises.
    * - ibias
      - input, current
      - set by the bias block's NMOS reference
@@ -205,8 +205,9 @@ The clock generator derives every phase from clk. Track starts when clk rises an
 when it falls. At the falling edge p1e opens the bottom-plate switches first, so the sample is
 taken at a constant summing-node voltage and the bottom-plate charge injection is common mode.
 p1 then opens the bootstrapped switches and, after a non-overlap gap, p2 connects the plates to the
-outputs. The generator is static, so a stopped clock holds its phase, and the clock may stay stopped
-in either phase for any time before it starts again.
+outputs. The generator is static, so a stopped clock holds its phase. With vdd up, the clock may stay
+stopped in either phase for any time before it starts again. A clock held in hold while vdd rises
+fails the stress row when it starts (see Open items), so clk must run during the supply ramp.
 
 .. list-table:: Clock phases
    :header-rows: 1
