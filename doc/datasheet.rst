@@ -83,7 +83,9 @@ The subcircuit is ``mestrack`` with its pins in the order below.
    * - ibias
      - input, current
      - set by the bias block's NMOS reference
-     - 20 uA into the pin from a current source with 1 Mohm in parallel.
+     - 20 uA into the pin from a current source with 1 Mohm in parallel. It must flow from the start
+       of the supply ramp and whenever vdd is present. The IP has no power-down, and interrupting
+       ibias with the supply on fails the stress row.
    * - inp, inn
      - analog input
      - common mode vdd/2, 1.0 Vpp differential
@@ -91,8 +93,12 @@ The subcircuit is ``mestrack`` with its pins in the order below.
    * - outp, outn
      - analog output
      - common mode vocm (vdd/2), 1.0 Vpp differential in hold
-     - Loaded by the next stage, 1 pF per side. The held value is valid 10 ns after the falling
-       clk edge crosses vdd/2. The outputs are shorted together during track.
+     - Loaded by the next stage, 1 pF per side, connected from the start of hold (by the time p2
+       rises) and let go before clk rises. A next stage that connects later in the hold with the
+       charge of its previous sample, such as a copy of this IP clocked in anti-phase, fails the
+       settling row at the slow corners. The held value is valid from 10 ns after the falling clk
+       edge crosses vdd/2 until the rising clk edge crosses vdd/2; p1e rises after it (see Clock
+       phases) and sets the summing nodes back to vcmi. The outputs are shorted together during track.
 
 Operating conditions
 --------------------
@@ -114,6 +120,11 @@ passives, supply and temperature together over the ranges given.
      - 1.20
      - 1.32
      - V
+   * - Supply ramp time from 0 V, with clk running and ibias flowing
+     - 1
+     -
+     -
+     - us
    * - Temperature
      - -40
      - 27
@@ -159,7 +170,7 @@ passives, supply and temperature together over the ranges given.
      - 50
      -
      - ohm
-   * - Load capacitance, per side
+   * - Load capacitance, per side, connected from p2 rising until clk rises
      -
      - 1
      -
@@ -476,6 +487,9 @@ The rows are measured as follows.
   each output, the specification's load. pm_dm and pm_cm are judged at the four corners, and
   pm_dm_crossings and pm_cm_crossings at each crossing of 1.08 V and 1.32 V with -40 C and 125 C,
   with the devices and passives of tt, ss_cold and ff_hot.
+* model_sndr is the model's SNDR with its hold noise noise_hold_v, weighted by the benches'
+  next-stage transmission gate; a next stage with a faster sampling network sees more of the OTA's
+  hold noise, so the model's SNDR holds for that next stage only (see Real-number model).
 
 .. begin generated figure_spectrum, written by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
 
@@ -742,7 +756,10 @@ clamp((y* - y) / settle_tau_s, -slew_v_per_s, +slew_v_per_s).
        at their transient values through noiseless resistors for that operating point.
    * - noise_hold_v
      - .noise of the differential output at the operating point of a settled hold, weighted by the
-       gain from the outputs to the plates of the next stage, which samples them. The summing nodes are
+       gain from the outputs to the plates of the next stage, which samples them: weighted by the
+       benches' next-stage transmission gate; a next stage with a faster sampling network sees more
+       of the OTA's hold noise, so the model's SNDR holds for that next stage only. The deck also
+       prints the unweighted output noise, the last row of the table below. The summing nodes are
        held at their transient values through noiseless resistors that follow half the differential
        output, so that the differential loop is closed at DC as the capacitors close it above a few
        hundred hertz.

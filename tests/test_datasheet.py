@@ -123,11 +123,30 @@ def test_model_against_transistors_difference_sign(tmp_path):
     assert "     - 65.25\n     - 66\n     - -0.75\n" in table
 
 
+def test_supply_ramp_is_read_from_the_deck_that_ran(tmp_path):
+    logs = {"rampup/ss_cold:run.sp": "* deck\n.param period=25n edge=125p ramp=1u constant_from=1.2u\n",
+            "fft/tt:run.sp": ".param period=25n edge=125p\n"}
+    run = make_run(tmp_path, [], logs)
+    assert datasheet.supply_ramp_s(run, "rampup") == pytest.approx(1e-6)
+    assert datasheet.supply_ramp_s(run, "fft") is None
+    assert datasheet.supply_ramp_s(run, "step") is None
+    assert datasheet.ramp_remark(run, "sfdr") == ""
+
+
 def test_model_parameters_by_corner(tmp_path):
     logs = {"model/tt:command.log": "parameter settle_tau_s from the settling block: 7.5e-10\n",
             "model/ss_cold:command.log": "model bench: ngspice failed\n"}
     table = "\n".join(datasheet.model_parameters(make_run(tmp_path, [], logs)))
     assert "   * - settle\\_tau\\_s\n     - settling\n     - 7.5e-10\n     - not measured\n     - not run\n     - not run" in table
+
+
+def test_model_parameters_give_the_unweighted_hold_noise(tmp_path):
+    logs = {"model/tt:command.log": "parameter noise_hold_v from the noise_hold block: 0.0001969\n"
+            "noise_hold: 341.5 uV rms at the outputs, 196.9 uV through the next stage's switches\n"}
+    table = "\n".join(datasheet.model_parameters(make_run(tmp_path, [], logs)))
+    assert "   * - noise\\_hold\\_v\n     - noise_hold\n     - 0.0001969\n" in table
+    assert ("   * - output noise in hold, unweighted (V rms, not a parameter)\n     - noise_hold\n"
+            "     - 0.0003415\n     - not run\n") in table
 
 
 def test_model_parameters_split_a_list_and_refuse_a_garbled_value(tmp_path):

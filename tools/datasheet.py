@@ -232,6 +232,30 @@ def missing_word(found):
     return NOT_RUN if words == {NOT_RUN} else NOT_MEASURED
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def supply_ramp_s(run, bench):
+    """The supply ramp time that a ramp bench's deck sets (.param ramp=...), read from the deck that
+    the run simulated at its first corner that has one, or None for a bench without a ramp."""
+    for corner in run.corners:
+        deck = run.folder / "spec" / bench / corner / "run.sp"
+        if not deck.is_file():
+            continue
+        for line in deck.read_text(errors="replace").splitlines():
+            match = re.match(r"(?i)\s*\.param\b.*\bramp\s*=\s*([0-9.]+(?:e-?\d+)?)([fpnum]?)\s*(?:\s|$)", line)
+            if match:
+                return float(match[1]) * SCALE.get(match[2].lower(), 1.0)
+        return None
+    return None
+
+
+def ramp_remark(run, name):
+    """'supply ramp of 1 us from 0 V' for a row of a ramp bench, or ''."""
+    ramp = supply_ramp_s(run, run.spec[name]["figure"].split(".", 1)[0])
+    return f"supply ramp of {number_text(ramp * 1e6)} us from 0 V" if ramp else ""
+
+
 def summary(run, name):
     """Min, typ, max cells and the remark of a row."""
     row, found = run.spec[name], figures(run, name)
@@ -242,6 +266,7 @@ def summary(run, name):
         return word, word, word, ""
     (low, low_corner), (high, high_corner) = ends
     remarks = [f"{figure.missing} at {corner}" for corner, figure in found.items() if figure.missing]
+    remarks = [remark for remark in [ramp_remark(run, name)] if remark] + remarks
     if "samples" in row:
         figure = found.get("tt") or next(iter(found.values()))
         if "statistic" in row and len(figure.values) == 2:
@@ -355,6 +380,9 @@ def comparison(run):
     return list_table(f"Model against transistors, {run.name}", header, rows, [8, 30, 12, 16, 14, 6])
 
 
+UNWEIGHTED_HOLD_NOISE = "output noise in hold, unweighted (V rms, not a parameter)"
+
+
 def model_parameters(run):
     table = {}
     for corner in run.corners:
@@ -373,6 +401,14 @@ def model_parameters(run):
                 except ValueError:
                     raise DatasheetError(f"model parameter {name} at {corner} does not parse: {term!r}")
                 table.setdefault((name, block), {})[corner] = term
+        # the hold noise deck also prints the output noise before the next stage's weighting, which a
+        # next stage that samples at its full bandwidth sees; it is a row of the table but not a parameter
+        for value in re.findall(r"^noise_hold: (\S+) uV rms at the outputs", text, re.M):
+            try:
+                term = number_text(float(value) * 1e-6)
+            except ValueError:
+                raise DatasheetError(f"unweighted hold noise at {corner} does not parse: {value!r}")
+            table.setdefault((UNWEIGHTED_HOLD_NOISE, "noise_hold"), {})[corner] = term
     header = ["Parameter", "Block deck", *run.corners]
     if not table:
         return list_table(f"Model parameters, {run.name}", header, [["no parameter", NOT_RUN, *[NOT_RUN] * len(run.corners)]])
