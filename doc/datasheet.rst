@@ -236,9 +236,9 @@ fails the stress row when it starts (see Open items), so clk must run during the
 The delays below are read from the fft bench of the same sign-off run at each corner, as the median
 over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vdd/2.
 
-.. begin generated phases, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated phases, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Phase edges after the clk edge that starts them (ps), fft bench, sign-off run of commit c31b937 on 2026-12-26
+.. list-table:: Phase edges after the clk edge that starts them (ps), fft bench, sign-off run of commit 44992b4 on 2026-12-27
    :header-rows: 1
 
    * - Edge
@@ -267,14 +267,14 @@ over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vd
      - 1769
      - 795
    * - p1e rises
-     - 228
+     - 227
      - 331
      - 340
      - 179
    * - p1 rises
      - 1799
-     - 2882
-     - 2837
+     - 2883
+     - 2836
      - 1286
 
 .. end generated phases
@@ -295,19 +295,17 @@ The netlist column states what was simulated. The extracted core is the sampler 
 extracted layout with the other blocks as schematics. A figure that a run did not print is shown as
 not measured, and one whose run is absent as not run.
 
-.. begin generated run, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated run, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
-The figures below come from the sign-off run of commit c31b937 on 2026-12-26, with the sampler simulated from its extracted layout and the other blocks from their schematics. Its verdict was SIGNOFF FAIL.
+The figures below come from the sign-off run of commit 44992b4 on 2026-12-27, with the sampler simulated from its extracted layout and the other blocks from their schematics. Its verdict was SIGNOFF OPEN.
 
 .. end generated run
 
-That verdict came from the open item of junction_fft alone: the row is met at every corner in this
-run (296.4 mV at ss_cold), so nothing failed under the item, which was removed after the run. Every
-spec row that fails in it is an open item.
+Every spec row that fails in it is an open item.
 
-.. begin generated characteristics, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated characteristics, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Electrical characteristics, sign-off run of commit c31b937 on 2026-12-26
+.. list-table:: Electrical characteristics, sign-off run of commit 44992b4 on 2026-12-27
    :header-rows: 1
    :widths: 8 26 10 8 10 5 12 9 12
 
@@ -340,7 +338,7 @@ spec row that fails in it is an open item.
      - met
    * - sfdr
      - SFDR, 1.0 Vpp differential at 8.125 MHz, 40 MS/s
-     - 65.12 (ss_cold)
+     - 65.13 (ss_cold)
      - 101.1
      - 101.1 (tt)
      - dBc
@@ -367,7 +365,7 @@ spec row that fails in it is an open item.
      - met
    * - offset
      - Differential output offset, mean and 3 sigma, no trim (mean and 3sigma of 30 samples)
-     - -8.579
+     - -8.578
      - -0.6792
      - 7.22
      - mV
@@ -402,7 +400,7 @@ spec row that fails in it is an open item.
      - extracted core
      - met
    * - startup
-     - Bias and common-mode loop start and the output tracks after supply ramp-up
+     - Bias and common-mode loop start and the output tracks after supply ramp-up (supply ramp of 1 us from 0 V)
      - 1 (tt)
      - 1
      - 1 (tt)
@@ -412,9 +410,9 @@ spec row that fails in it is an open item.
      - met
    * - model_agreement
      - Model SFDR with noise off against transistors, 8.125 MHz
-     - 1.073 (tt)
-     - 1.073
-     - 1.073 (tt)
+     - 1.157 (tt)
+     - 1.157
+     - 1.157 (tt)
      - dB
      - at most 1.5
      - model
@@ -429,7 +427,7 @@ spec row that fails in it is an open item.
      - model
      - met (stretch)
    * - startup_zero
-     - Held samples within 4 mV of zero and common mode within 20 mV of vdd/2 after ramp-up with zero input
+     - Held samples within 4 mV of zero and common mode within 20 mV of vdd/2 after ramp-up with zero input (supply ramp of 1 us from 0 V)
      - 1 (tt)
      - 1
      - 1 (tt)
@@ -491,21 +489,21 @@ The rows are measured as follows.
   next-stage transmission gate; a next stage with a faster sampling network sees more of the OTA's
   hold noise, so the model's SNDR holds for that next stage only (see Real-number model).
 
-.. begin generated figure_spectrum, written by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_spectrum, written by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
 .. figure:: images/spectrum.png
    :width: 90%
 
-   Output spectrum, 64 coherent held samples of a 1.0 Vpp differential sine at 8.125 MHz. Generated by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, fft bench at tt and at ss_cold, the corner of least SFDR, extracted core.
+   Output spectrum, 64 coherent held samples of a 1.0 Vpp differential sine at 8.125 MHz. Generated by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, fft bench at tt and at ss_cold, the corner of least SFDR, extracted core.
 
 .. end generated figure_spectrum
 
-.. begin generated figure_settling, written by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_settling, written by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
 .. figure:: images/settling.png
    :width: 90%
 
-   Differential output error against its final value over the first 12 ns of each measured hold, with the 0.5 mV limit dotted and the 10 ns read marked. Generated by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, step bench at tt, ss_cold, ss_hot, ff_hot, extracted core.
+   Differential output error against its final value over the first 12 ns of each measured hold, with the 0.5 mV limit dotted and the 10 ns read marked. Generated by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, step bench at tt, ss_cold, ss_hot, ff_hot, extracted core.
 
 .. end generated figure_settling
 
@@ -531,9 +529,9 @@ The clock-start benches hold the clock in hold through a 1 us supply ramp and st
 track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40 periods with a
 0.4 V differential input.
 
-.. begin generated stress, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated stress, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Oxide stress and junction bias, sign-off run of commit c31b937 on 2026-12-26
+.. list-table:: Oxide stress and junction bias, sign-off run of commit 44992b4 on 2026-12-27
    :header-rows: 1
    :widths: 8 20 9 7 9 5 9 19 7 9
 
@@ -549,12 +547,12 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
      - Status
    * - stress_fft
      - Least margin below supply plus 30 mV over every sg13_lv device, fft bench
-     - 2.38 (ss_cold)
+     - 2.353 (ss_cold)
      - 8.624
      - 12.96 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1076 V at 1112.676 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1076 V at 2137.676 ns, at ss_cold
      - extracted core
      - met
    * - stress_step
@@ -578,19 +576,19 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
      - extracted core
      - met
    * - stress_rampup
-     - Least stress margin through supply ramp-up
-     - 2.84 (ss_cold)
-     - 8.641
+     - Least stress margin through supply ramp-up (supply ramp of 1 us from 0 V)
+     - 2.436 (ss_cold)
+     - 8.672
      - 12.88 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1072 V at 1237.672 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1076 V at 1237.676 ns, at ss_cold
      - extracted core
      - met
    * - stress_offset
      - Least stress margin, mismatch samples (mean and range of 30 of 30 samples)
      - 7.895
-     - 8.644
+     - 8.645
      - 9.237
      - mV
      - at least 0
@@ -638,7 +636,7 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
      - extracted core
      - met
    * - junction_rampup
-     - Largest forward bias of any source or drain junction through supply ramp-up
+     - Largest forward bias of any source or drain junction through supply ramp-up (supply ramp of 1 us from 0 V)
      - 218.8 (ff_hot)
      - 345.5
      - 345.5 (tt)
@@ -648,7 +646,7 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
      - extracted core
      - missed, open item
    * - junction_rampup_zero
-     - Largest forward bias of any source or drain junction through supply ramp-up, zero input
+     - Largest forward bias of any source or drain junction through supply ramp-up, zero input (supply ramp of 1 us from 0 V)
      - 168 (ff_hot)
      - 200.2
      - 282.7 (ss_cold)
@@ -658,17 +656,17 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
      - extracted core
      - met
    * - stress_rampup_zero
-     - Least stress margin through supply ramp-up with zero differential input
-     - 2.477 (ss_cold)
-     - 8.636
+     - Least stress margin through supply ramp-up with zero differential input (supply ramp of 1 us from 0 V)
+     - 2.34 (ss_cold)
+     - 8.674
      - 12.87 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1075 V at 1187.676 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1077 V at 1287.676 ns, at ss_cold
      - extracted core
      - met
    * - stress_clockstart_ramp
-     - Least stress margin, supply ramp-up with the clock held in hold and started after it
+     - Least stress margin, supply ramp-up with the clock held in hold and started after it (supply ramp of 1 us from 0 V)
      - -146.6 (ff_hot)
      - -98.72
      - -54.23 (ss_cold)
@@ -679,33 +677,33 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
      - missed, open item
    * - stress_clockstart_hold
      - Least stress margin, clock started from a long stop in hold
-     - 2.457 (ss_cold)
-     - 8.658
+     - 2.631 (ss_cold)
+     - 8.656
      - 12.98 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1075 V at 187.676 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1074 V at 137.679 ns, at ss_cold
      - extracted core
      - met
    * - stress_clockstart_track
      - Least stress margin, clock started from a long stop in track
-     - 2.666 (ss_cold)
+     - 2.561 (ss_cold)
      - 8.638
      - 12.94 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1073 V at 450.175 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1074 V at 650.176 ns, at ss_cold
      - extracted core
      - met
 
 .. end generated stress
 
-.. begin generated figure_stress, written by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_stress, written by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
 .. figure:: images/stress.png
    :width: 90%
 
-   Terminal voltages of the device with the least stress margin of the run, and the pair that the stress monitor names against the corner's supply plus 30 mV (dashed). Generated by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, clockstart_ramp bench at ff_hot, xdut.xcmfb.xovn ds at 2001.586 ns, -147 mV below the limit of 1.350 V, extracted core.
+   Terminal voltages of the device with the least stress margin of the run, and the pair that the stress monitor names against the corner's supply plus 30 mV (dashed). Generated by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, clockstart_ramp bench at ff_hot, xdut.xcmfb.xovn ds at 2001.586 ns, -147 mV below the limit of 1.350 V, extracted core.
 
 .. end generated figure_stress
 
@@ -756,10 +754,10 @@ clamp((y* - y) / settle_tau_s, -slew_v_per_s, +slew_v_per_s).
        at their transient values through noiseless resistors for that operating point.
    * - noise_hold_v
      - .noise of the differential output at the operating point of a settled hold, weighted by the
-       gain from the outputs to the plates of the next stage, which samples them: weighted by the
-       benches' next-stage transmission gate; a next stage with a faster sampling network sees more
-       of the OTA's hold noise, so the model's SNDR holds for that next stage only. The deck also
-       prints the unweighted output noise, the last row of the table below. The summing nodes are
+       gain from the outputs to the plates of the next stage, which samples them. It is weighted by
+       the benches' next-stage transmission gate; a next stage with a faster sampling network sees
+       more of the OTA's hold noise, so the model's SNDR holds for that next stage only. The deck
+       also prints the unweighted output noise, the last row of the table below. The summing nodes are
        held at their transient values through noiseless resistors that follow half the differential
        output, so that the differential loop is closed at DC as the capacitors close it above a few
        hundred hertz.
@@ -785,9 +783,9 @@ runs on those parameters, for example for the 128-point record with noise:
 
     python3 -m mestrack.model RUN/parameters.json RUN/again --frequency 19.0625e6 --points 128 --cycles 61 --noise
 
-.. begin generated model_parameters, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated model_parameters, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Model parameters, sign-off run of commit c31b937 on 2026-12-26
+.. list-table:: Model parameters, sign-off run of commit 44992b4 on 2026-12-27
    :header-rows: 1
 
    * - Parameter
@@ -810,27 +808,27 @@ runs on those parameters, for example for the 128-point record with noise:
      - 0.9976
    * - transfer2
      - transfer
-     - 1.791e-06
+     - 1.802e-06
      - -0.0005739
-     - -2.192e-05
+     - -2.146e-05
      - -0.0002226
    * - transfer3
      - transfer
-     - -6.803e-05
+     - -6.812e-05
      - -0.02169
-     - -0.0009366
+     - -0.0009332
      - 0.001209
    * - transfer4
      - transfer
-     - 4.866e-06
+     - 4.765e-06
      - 0.001787
-     - 0.000131
+     - 0.0001297
      - 0.001165
    * - transfer5
      - transfer
-     - -5.774e-05
+     - -5.734e-05
      - 0.04624
-     - 0.0009428
+     - 0.0009272
      - -0.006528
    * - track\_tau\_s
      - track
@@ -860,7 +858,7 @@ runs on those parameters, for example for the 128-point record with noise:
      - settling
      - 8.621e-10
      - 2.278e-09
-     - 1.235e-09
+     - 1.236e-09
      - 8.468e-10
    * - slew\_v\_per\_s
      - settling
@@ -872,19 +870,19 @@ runs on those parameters, for example for the 128-point record with noise:
      - settling
      - 8.137e-10
      - 8.666e-10
-     - 7.977e-10
+     - 7.967e-10
      - 8.438e-10
    * - droop\_v\_per\_s
      - settling
-     - 0.265
-     - 0.6188
-     - -0.2088
+     - 0.2641
+     - 0.619
+     - -0.2109
      - -5.64
    * - droop\_per\_s
      - settling
-     - 1.674
+     - 1.671
      - 1.338
-     - 2.465
+     - 2.463
      - -9.969
    * - noise\_track\_v
      - noise_track
@@ -898,6 +896,12 @@ runs on those parameters, for example for the 128-point record with noise:
      - 6.217e-05
      - 0.0001802
      - 0.0003168
+   * - output noise in hold, unweighted (V rms, not a parameter)
+     - noise_hold
+     - 0.0003415
+     - 0.0004437
+     - 0.0003804
+     - 0.0003663
 
 .. end generated model_parameters
 
@@ -905,9 +909,9 @@ The table below sets the model's figures against the transistor benches of the s
 every corner. The model's figures are taken with noise off. Where the model bench prints no such
 figure, the model's cell says so.
 
-.. begin generated comparison, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated comparison, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Model against transistors, sign-off run of commit c31b937 on 2026-12-26
+.. list-table:: Model against transistors, sign-off run of commit 44992b4 on 2026-12-27
    :header-rows: 1
    :widths: 8 30 12 16 14 6
 
@@ -921,13 +925,13 @@ figure, the model's cell says so.
      - SFDR at 8.125 MHz, noise off
      - 99.99
      - 101.1
-     - -1.073
+     - -1.157
      - dBc
    * - tt
      - SNDR at 8.125 MHz, noise off
-     - 99.93
+     - 99.94
      - 100.7
-     - -0.799
+     - -0.812
      - dB
    * - tt
      - Gain
@@ -944,14 +948,14 @@ figure, the model's cell says so.
    * - ss_cold
      - SFDR at 8.125 MHz, noise off
      - 65.59
-     - 65.12
-     - 0.47
+     - 65.13
+     - 0.464
      - dBc
    * - ss_cold
      - SNDR at 8.125 MHz, noise off
      - 65.13
      - 61.31
-     - 3.817
+     - 3.816
      - dB
    * - ss_cold
      - Gain
@@ -967,15 +971,15 @@ figure, the model's cell says so.
      - mV
    * - ss_hot
      - SFDR at 8.125 MHz, noise off
-     - 85.23
-     - 72.97
-     - 12.26
+     - 85.24
+     - 73
+     - 12.24
      - dBc
    * - ss_hot
      - SNDR at 8.125 MHz, noise off
-     - 85.21
-     - 72.08
-     - 13.13
+     - 85.22
+     - 72.11
+     - 13.11
      - dB
    * - ss_hot
      - Gain
@@ -985,9 +989,9 @@ figure, the model's cell says so.
      - dB
    * - ss_hot
      - Settling error 10 ns into hold
-     - 0.03109
+     - 0.03075
      - 0.1077
-     - -0.07661
+     - -0.07695
      - mV
    * - ff_hot
      - SFDR at 8.125 MHz, noise off
@@ -1017,11 +1021,11 @@ figure, the model's cell says so.
 .. end generated comparison
 
 The model is held to the transistors at tt only, by the model_agreement row, where its SFDR lies
-1.07 dB from theirs in this run. Away from tt it is not fitted to them. Its SFDR then lies 0.5 dB
-above the transistors at ss_cold, 12.3 dB above at ss_hot and 4.2 dB below at ff_hot, so the
+1.16 dB from theirs in this run. Away from tt it is not fitted to them. Its SFDR then lies 0.5 dB
+above the transistors at ss_cold, 12.2 dB above at ss_hot and 4.2 dB below at ff_hot, so the
 transistor figures govern at those corners, and the model's SNDR there is an estimate. The planted
 model fault, Miller capacitors of 0.84 pF against 0.6 pF, is not caught by the model_agreement row
-in this run: the model bench stops at tt on its transfer block's residual of 1.437 uV rms, over its
+in this run: the model bench stops at tt on its transfer block's residual of 1.429 uV rms, over its
 1 uV bar (see Open items). The block simulations at ss_cold reach 324.5 mV of junction forward bias
 at the first hold after their start, a case of the benches' start that no row judges.
 
@@ -1041,9 +1045,9 @@ check of the LU.b latch-up rule and the wide-metal spacing rules. The kit's LVS 
 schematic that holds isolbox devices, so the match of the extracted netlist against the schematic
 is taken from netgen, which runs before every simulation (see the open items).
 
-.. begin generated layout, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated layout, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Drawn core, sign-off run of commit c31b937 on 2026-12-26
+.. list-table:: Drawn core, sign-off run of commit 44992b4 on 2026-12-27
    :header-rows: 1
    :widths: 40 60
 
@@ -1056,12 +1060,12 @@ is taken from netgen, which runs before every simulation (see the open items).
 
 .. end generated layout
 
-.. begin generated figure_layout, written by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated figure_layout, written by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
 .. figure:: images/layout.png
    :width: 90%
 
-   The sampler, drawn core of mestrack, with the Cs array in the middle and a bootstrapped switch with its Cb on each side. Generated by tools/plots.py from the sign-off run of commit c31b937 on 2026-12-26, drawn layers of the flattened GDS that the run extracted.
+   The sampler, drawn core of mestrack, with the Cs array in the middle and a bootstrapped switch with its Cb on each side. Generated by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, drawn layers of the flattened GDS that the run extracted.
 
 .. end generated figure_layout
 
@@ -1071,7 +1075,7 @@ Open items
 Every item below is open in the sign-off configuration. A row that is missed or not measured in
 the tables above is among them.
 
-.. begin generated open_items, written by tools/datasheet.py from the sign-off run of commit c31b937 on 2026-12-26, edit the generator and not this block
+.. begin generated open_items, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
 
 .. list-table:: Open items
    :header-rows: 1
@@ -1080,13 +1084,13 @@ the tables above is among them.
    * - Item
      - State
    * - mestrack:spec:junction_rampup
-     - 345.5 mV at tt against the project's 300 mV (294.5 mV at ss_cold, 275.0 at ss_hot, 218.8 at ff_hot, sign-off run of commit c31b937). The p-well of xmain is forward biased against its input at the first hold of the supply ramp, at 0.41 V of supply, while the bench drives the input 47 mV below ground. Six recorded attempts in the design failures (Attempts on the junction at power-up) close ss_cold but not tt.
+     - 345.5 mV at tt against the project's 300 mV (294.5 mV at ss_cold, 275.0 at ss_hot, 218.8 at ff_hot, sign-off run of commit 44992b4). The p-well of xmain is forward biased against its input at the first hold of the supply ramp, at 0.41 V of supply, while the bench drives the input 47 mV below ground. Six recorded attempts in the design failures (Attempts on the junction at power-up) close ss_cold but not tt.
    * - mestrack:spec:settling_mismatch
-     - The step bench gives a figure in 12 of 30 mismatch samples at tt (0.0097 to 0.0338 mV, sign-off run of commit c31b937); in the other 18 the held common mode at the 10 ns read lies 2.0 to 6.7 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
+     - The step bench gives a figure in 12 of 30 mismatch samples at tt (0.0097 to 0.0338 mV, sign-off run of commit 44992b4); in the other 18 the held common mode at the 10 ns read lies 2.0 to 6.7 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
    * - mestrack:spec:stress_clockstart_ramp
-     - -146.6 mV at ff_hot (-98.7 at tt, -54.2 at ss_cold, -58.0 at ss_hot, sign-off run of commit c31b937): with the clock held in hold through the ramp the outputs stay latched at the supply, and at the first track after the start the weakly held cmhigh is kicked above the supply (xcmfb.xovn, 1.497 V drain to source at ff_hot). Nine recorded attempts (design failures, Overstress when the clock starts after power-up or after a long stop): the versions that let the lift act in a long hold meet this row but leave the operating points of the model's noise decks unsolved.
+     - -146.6 mV at ff_hot (-98.7 at tt, -54.2 at ss_cold, -58.0 at ss_hot, sign-off run of commit 44992b4): with the clock held in hold through the ramp the outputs stay latched at the supply, and at the first track after the start the weakly held cmhigh is kicked above the supply (xcmfb.xovn, 1.497 V drain to source at ff_hot). Nine recorded attempts (design failures, Overstress when the clock starts after power-up or after a long stop): the versions that let the lift act in a long hold meet this row but leave the operating points of the model's noise decks unsolved.
    * - mestrack:faults:circuit_miller_0p84
-     - The planted fault tests/faults/circuit_miller_0p84.patch (Miller capacitors at 0.84 pF against 0.6 pF) is not caught by its row: the faulted circuit's transfer block leaves a residual of 1.437 uV rms, over the model bench's 1 uV bar, so the bench stops with that error at tt instead of printing model_agreement, and signoff sees no row go from pass to fail (sign-off run of commit c31b937). The same happened to the 0.7 pF fault against 0.5 pF since the CMFB's bleed was added. The fault stays in as a listed miss.
+     - The planted fault tests/faults/circuit_miller_0p84.patch (Miller capacitors at 0.84 pF against 0.6 pF) is not caught by its row: the faulted circuit's transfer block leaves a residual of 1.429 uV rms, over the model bench's 1 uV bar, so the bench stops with that error at tt instead of printing model_agreement, and signoff sees no row go from pass to fail (sign-off run of commit 44992b4). The same happened to the 0.7 pF fault against 0.5 pF since the CMFB's bleed was added. The fault stays in as a listed miss.
    * - sampler:lvs
      - Tool: signoff's lvs check stops on every schematic that holds the kit's isolbox ("uses isolbox, which is neither a defined subcircuit nor a device of the kit"), although the kit defines isolbox as a subcircuit of its ngspice diodes.lib and signoff asks for the project's own extracted netlist of such a cell. The stand-in is signoff's own netgen match of that netlist (layout/extract.py on the drawn GDS) against the schematic, run in every spec bench, which reports that the circuits match uniquely.
    * - crossings

@@ -936,7 +936,7 @@ Agreement figure moving with the order of the extracted netlist
    specification's 1.5 dB, so CI failed (commit 791ea51). Fix: the project's extraction writes its
    devices in the order of their numbers and its capacitors sorted by their nodes, so two extractions
    of one layout give the same file; the model bench then gave 1.157 dB (signoff sim of the model
-   bench at tt, working tree). The spread of the three earlier runs stays the measure of how far that
+   bench at tt, working tree), as did the sign-off run of commit 44992b4. The spread of the three earlier runs stays the measure of how far that
    figure can be trusted.
 
 Settling fit refusing a step that does not slew

@@ -30,10 +30,9 @@ simulated as its extracted layout (layout/extract.py on the drawn GDS) and the o
 schematics, which signoff reports as "on the schematic" because those blocks have no layout. The
 model rows come from the real-number model, whose parameters the model bench fits at each corner
 from block simulations of the same netlists; stress_model is the transistors' stress over those
-block simulations. The figures are from the sign-off run of commit c31b937 on 2026-12-26
-(`make signoff-all` in the working tree: SIGNOFF FAIL for signoff/mestrack.toml on the open item of
-junction_fft, which is met in this run and was removed from `signoff/pending` after it, and then
-`signoff run signoff/sampler.toml`), and the tables are
+block simulations. The figures are from the sign-off run of commit 44992b4 on 2026-12-27
+(`make signoff-all` in the working tree: SIGNOFF OPEN for signoff/mestrack.toml and for
+signoff/sampler.toml), and the tables are
 generated from that run's report by `tools/results_table.py`. Every row that is missed or not
 measured is listed with its reason in `signoff/pending`. The datasheet (doc/datasheet.rst) sets the
 same run out by parameter, with the model set against the transistors at every corner.
@@ -42,21 +41,21 @@ same run out by parameter, with the model set against the transistors at every c
 |---|---|---|---|---|---|---|---|
 | function_tt | at least -0.5, at most 0.5 | -0.0066 |  |  |  | dB | met on the schematic |
 | function | at least -0.5, at most 0.5 | -0.0066 | -0.0015 | -0.0094 | -0.0162 | dB | met on the schematic |
-| sfdr | at least 60 | 101.1 | 65.12 | 72.97 | 89.08 | dBc | met on the schematic |
+| sfdr | at least 60 | 101.1 | 65.13 | 73 | 89.08 | dBc | met on the schematic |
 | settling | at most 0.5 | 0.0133 | 0.3965 | 0.1077 | 0.0177 | mV | met on the schematic |
-| stress_fft | at least 0 | 8.624 | 2.38 | 10.26 | 12.96 | mV | met on the schematic |
+| stress_fft | at least 0 | 8.624 | 2.353 | 10.26 | 12.96 | mV | met on the schematic |
 | stress_step | at least 0 | 8.628 | 2.733 | 10.16 | 11.86 | mV | met on the schematic |
 | stress_droop | at least 0 | 8.637 | 2.338 | 10.26 | 12.94 | mV | met on the schematic |
-| stress_rampup | at least 0 | 8.641 | 2.84 | 10.29 | 12.88 | mV | met on the schematic |
+| stress_rampup | at least 0 | 8.672 | 2.436 | 10.3 | 12.88 | mV | met on the schematic |
 | stress_offset | at least 0 | 7.895 to 9.237 (30 samples) |  |  |  | mV | met on the schematic |
 | stress_model | at least 0 | 8.559 | 2.461 | 9.859 | 11.86 | mV | met on the schematic |
 | droop | at most 2 |  |  |  | 0.0036 | mV | met on the schematic |
-| offset | at least -10, at most 10 | -8.579 to 7.22 (3sigma) |  |  |  | mV | met on the schematic |
+| offset | at least -10, at most 10 | -8.578 to 7.22 (3sigma) |  |  |  | mV | met on the schematic |
 | pm_dm | at least 55 | 75.04 | 61.76 | 75.38 | 70.02 | deg | met on the schematic |
 | pm_cm | at least 55 | 62.75 | 69.04 | 62.62 | 59.12 | deg | met on the schematic |
 | power | at most 3 | 2.457 |  |  |  | mW | met on the schematic |
 | startup | at least 1 | 1 | 1 | 1 | 1 |  | met on the schematic |
-| model_agreement | at most 1.5 | 1.073 |  |  |  | dB | met on the schematic |
+| model_agreement | at most 1.5 | 1.157 |  |  |  | dB | met on the schematic |
 | model_sndr | at least 58 (stretch) | 65.9 | 64.16 | 66.22 | 62.04 | dB | met on the schematic (stretch) |
 | junction_fft | at most 300 | 228.7 | 296.4 | 187 | 202.1 | mV | met on the schematic |
 | junction_step | at most 300 | 249.1 | 232.4 | 193.6 | 219 | mV | met on the schematic |
@@ -64,10 +63,10 @@ same run out by parameter, with the model set against the transistors at every c
 | junction_rampup | at most 300 | 345.5 | 294.5 | 275 | 218.8 | mV | missed on the schematic |
 | junction_rampup_zero | at most 300 | 200.2 | 282.7 | 172.5 | 168 | mV | met on the schematic |
 | startup_zero | at least 1 | 1 | 1 | 1 | 1 |  | met on the schematic |
-| stress_rampup_zero | at least 0 | 8.636 | 2.477 | 10.27 | 12.87 | mV | met on the schematic |
+| stress_rampup_zero | at least 0 | 8.674 | 2.34 | 10.25 | 12.87 | mV | met on the schematic |
 | stress_clockstart_ramp | at least 0 | -98.72 | -54.23 | -57.99 | -146.6 | mV | missed on the schematic |
-| stress_clockstart_hold | at least 0 | 8.658 | 2.457 | 10.26 | 12.98 | mV | met on the schematic |
-| stress_clockstart_track | at least 0 | 8.638 | 2.666 | 10.25 | 12.94 | mV | met on the schematic |
+| stress_clockstart_hold | at least 0 | 8.656 | 2.631 | 10.29 | 12.98 | mV | met on the schematic |
+| stress_clockstart_track | at least 0 | 8.638 | 2.561 | 10.29 | 12.94 | mV | met on the schematic |
 | settling_mismatch | at most 0.5 | 0.0097 to 0.0338 in 12 of 30 samples |  |  |  | mV | not measured |
 
 The phase-margin rows of the project's own configuration are also run at each crossing of 1.08 V and
@@ -111,11 +110,11 @@ The drawn core is judged in its own configuration, signoff/sampler.toml, in the 
 | Extraction | 777.9 fF of wiring capacitance |
 | Own rule check (`make rules`) | no violation, farthest N+ point 6.4 um from a substrate tie, no wide-metal pair within the search distance |
 | Size | 292.9 um by 119.7 um, 35,057 um2 |
-| core_stress | 8.628 (tt), 2.733 (ss_cold), 10.156 (ss_hot), 11.858 (ff_hot) mV, at least 0, met on the extracted core |
+| core_stress | 8.628 (tt), 2.733 (ss_cold), 10.157 (ss_hot), 11.858 (ff_hot) mV, at least 0, met on the extracted core |
 
 In that run the flip-around gate on p2b was caught by settling (no figure at any corner). The
 Miller capacitors at 0.84 pF against 0.6 pF were not caught by model_agreement: the model bench
-stopped at tt on its transfer block's residual of 1.437 uV rms, over its 1 uV bar, so no row went
+stopped at tt on its transfer block's residual of 1.429 uV rms, over its 1 uV bar, so no row went
 from pass to fail (listed in `signoff/pending`). The layout fault was caught by the kit's DRC.
 
 Run times of one bench at one corner in that run, with the runs sharing the 8 cores (the model
@@ -123,20 +122,20 @@ bench runs up to three ngspice processes of its own):
 
 | Bench | Runs | Seconds per run | Budget |
 |---|---|---|---|
-| fft | 4 corners | 377 to 406 | 300 |
-| step | 4 corners and 30 samples at tt | 86 to 124 | 120 |
-| droop | 4 corners | 39 to 46 | 90 |
-| rampup | 4 corners | 220 to 236 | 180 |
-| rampup_zero | 4 corners | 359 to 395 | 180 |
-| clockstart_ramp | 4 corners | 383 to 443 | none in the plan |
-| clockstart_hold | 4 corners | 199 to 202 | none in the plan |
-| clockstart_track | 4 corners | 199 to 218 | none in the plan |
-| loop | 4 corners and 12 crossings | 281 to 318 at the corners, 91 to 147 at the crossings | 60 |
-| offset | 30 samples at tt | 27 to 82 | 30 |
-| model | 4 corners | 566 to 829 | 10 minutes of ngspice time at tt, 4 elsewhere |
-| planted faults | circuit faults at 4 corners and at tt | 378 in all | |
+| fft | 4 corners | 464 to 504 | 300 |
+| step | 4 corners and 30 samples at tt | 97 to 152 | 120 |
+| droop | 4 corners | 49 to 66 | 90 |
+| rampup | 4 corners | 245 to 280 | 180 |
+| rampup_zero | 4 corners | 414 to 475 | 180 |
+| clockstart_ramp | 4 corners | 469 to 520 | none in the plan |
+| clockstart_hold | 4 corners | 250 to 273 | none in the plan |
+| clockstart_track | 4 corners | 247 to 269 | none in the plan |
+| loop | 4 corners and 12 crossings | 284 to 340 at the corners, 105 to 150 at the crossings | 60 |
+| offset | 30 samples at tt | 30 to 84 | 30 |
+| model | 4 corners | 651 to 937 | 10 minutes of ngspice time at tt, 4 elsewhere |
+| planted faults | circuit faults at 4 corners and at tt | 491 in all | |
 
-The spec check of signoff/mestrack.toml took 2216 s of wall time and its planted faults 378 s on
+The spec check of signoff/mestrack.toml took 2589 s of wall time and its planted faults 491 s on
 8 cores. The model bench's time is measured on cores shared with the other benches, and its ngspice
 time alone was not read in this run. The loop bench runs several times longer than the plan's
 budget on those shared cores. A cell left empty is a corner that the row does not name, and "no
