@@ -232,20 +232,18 @@ def missing_word(found):
     return NOT_RUN if words == {NOT_RUN} else NOT_MEASURED
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
 def supply_ramp_s(run, bench):
     """The supply ramp time that a ramp bench's deck sets (.param ramp=...), read from the deck that
     the run simulated at its first corner that has one, or None for a bench without a ramp."""
+    from mestrack import netlist
     for corner in run.corners:
         deck = run.folder / "spec" / bench / corner / "run.sp"
         if not deck.is_file():
             continue
         for line in deck.read_text(errors="replace").splitlines():
-            match = re.match(r"(?i)\s*\.param\b.*\bramp\s*=\s*([0-9.]+(?:e-?\d+)?)([fpnum]?)\s*(?:\s|$)", line)
+            match = re.match(r"(?i)\s*\.param\b.*\bramp\s*=\s*(\S+)", line)
             if match:
-                return float(match[1]) * SCALE.get(match[2].lower(), 1.0)
+                return netlist.number(match[1])
         return None
     return None
 
