@@ -75,6 +75,7 @@ xovdiode ovm ovm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68
 xovmirror ovd ovm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xovn cmhigh ovd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; ovd idles near sense plus a threshold, so the nmos must outpull the pmos from there
 xovp cmhigh ovd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcovercap cmhigh vss cap_cmim w=7.5u l=7.5u  ; 85 fF, so the fast rise of ovd as the comparator trips cannot kick cmhigh above the supply
 
 * lag-lead load on cmc
 * The dc gain of 26 to 28 dB divides the static common-mode error, while above 4 MHz the 4 kohm leg

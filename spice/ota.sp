@@ -22,6 +22,19 @@ xinn7 foldn inn tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.
 xinn8 foldn inn tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xinp8 foldp inp tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
+* overload steering
+* When a hold lifts the summing nodes past the input pair's range, as with a clock held in hold while
+* the supply rises, the tail current moves to these devices, so the fold nodes keep their share and the
+* common-mode loop keeps control of the first stage in either phase. steer sits at 0.37 vdd, above the
+* summing nodes in normal operation and below the level at which the tail runs out of headroom at ss_cold.
+xsteerp1 foldp steer tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; a quarter of the pair, enough for the fold nodes' share at ss_cold; more moves the settling
+xsteern1 foldn steer tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xsteern2 foldn steer tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xsteerp2 foldp steer tail tail sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xrsteertop vdd steer vss rhigh w=0.5u l=64u b=0  ; 190 kohm, 4 uA
+xrsteerbot steer vss vss rhigh w=0.5u l=37.6u b=0  ; 110 kohm
+xcsteer steer vss cap_cmim w=14u l=14u  ; 0.3 pF against tail kicks
+
 * pmos loads, abba order
 xloadp1 topp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; half load unit, 80 uA a side, so the cascode stays on with the whole tail in one fold node
 xloadn1 topn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -80,9 +93,11 @@ xsharep2 foldp cmc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 xliftsrcp liftp vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u  ; 120 uA
 xlifttrackp liftgp p1 liftp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xliftp foldp cmhigh liftgp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xliftcapp liftgp vss cap_cmim w=3.8u l=3.8u  ; 23 fF, so the fall of cmhigh cannot pull the floating node between the switches below ground
 xliftsrcn liftn vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
 xlifttrackn liftgn p1 liftn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xliftn foldn cmhigh liftgn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xliftcapn liftgn vss cap_cmim w=3.8u l=3.8u
 
 * hold-phase sinks
 * In hold the summing nodes sit about 80 mV below vcmi, and the longer tail vsd adds about 1 uA a side.
