@@ -73,6 +73,9 @@ vtiesense tiesense sensecopy dc 0
 rtiesense xdut.xcmfb.sense tiesense 10meg
 
 * the sensing tie above also closes the common-mode loop for the operating point at the start
+* The tail nodeset only guides each .op. Without it one op of the tie search at tt, 1.08 V and
+* -40 C loses its way in gmin stepping and falls back to a transient op that never finishes.
+.nodeset v(xdut.xamp.tail)={0.7*vdd}
 .ic v(xdut.xcmfb.midp)={0.29*vdd} v(xdut.xcmfb.midn)={0.29*vdd}
 
 .tran 50p {5n+cycles*period+100n}
