@@ -89,8 +89,8 @@ Results
 
 Each block was run on the last commit that changed it or its deck. The clock generator and the hold
 switches ran on commit 617c2c5, and the sampler and the bias on commit b0174a9, each from a copy of
-that commit. The OTA and the CMFB ran on the working tree of commit c31b937, whose circuit files and
-decks are those of that commit. The sampler deck simulates the
+that commit. The OTA and the CMFB ran on commit 35dbfbe, from a copy of that commit (build/crossings
+of that copy). The sampler deck simulates the
 schematic of the switch, which carries no wiring estimate on its gate and top plate since the core
 was drawn.
 
@@ -183,16 +183,16 @@ was drawn.
      - 136
    * - ota
      - settling error of the block deck (mV)
-     - -0.0079
-     - -0.070
-     - -0.0015
+     - -0.0085
+     - -0.081
      - -0.0014
+     - -0.0041
    * - ota
      - stress margin (mV)
-     - 12.67
-     - 6.76
-     - 11.89
-     - 6.09
+     - 27.87
+     - 29.55
+     - 27.95
+     - 28.13
    * - cmfb
      - started
      - 1
@@ -201,16 +201,16 @@ was drawn.
      - 1
    * - cmfb
      - stress margin (mV)
-     - **-20.47**
-     - 3.78
-     - **-0.041**
-     - 3.43
+     - **-20.25**
+     - 7.48
+     - **-0.103**
+     - 3.50
    * - cmfb
      - junction forward bias (mV)
-     - 288.0
+     - 208.2
      - 109.4
-     - 140.5
-     - 91.1
+     - 140.4
+     - 91.2
    * - bias
      - vocm divider (uA)
      - 19.29
@@ -224,20 +224,18 @@ was drawn.
      - **25.14**
      - 19.98
 
-The junction forward bias of the clock generator, the hold switches and the OTA deck stays at or
-below 71.1 mV at every crossing, and the bias deck is an operating point, so it has no stress figure. In
-the OTA deck at every crossing and in the CMFB deck at ff_wcs the least margin is that of xovp, the
-pmos of the CMFB's overload detector, whose output the lift switches' gates kick up to 26 mV below
-ground. The decks carry no wire estimate on cmhigh.
+The junction forward bias of the OTA deck stays at or below 68.9 mV at every crossing, and the bias
+deck is an operating point, so it has no stress figure. In the OTA deck the least margin at every
+crossing is that of xovp, the pmos of the CMFB's overload detector.
 
 Misses
 ------
 
-The CMFB deck misses the stress row at ss_bcs and, by 0.041 mV, at ff_cold. Its worst device at
-both is the deck's own phase inverter that drives p2 (1.1305 V from drain to source at 1225 ns at
-ss_bcs, 1.3500 V at ff_cold), and at ss_bcs the inverter's overshoot on p2 leaves the refresh
-switch xsrp of the CMFB 1.1209 V from gate to bulk with no channel, 10.9 mV over the limit. At
-ss_bcs the deck's own bottom-plate switch xbpn reaches 288.0 mV of junction forward bias. The deck drives the CMFB phases from four unloaded inverters with no non-overlap, which the
+The CMFB deck misses the stress row at ss_bcs and, by 0.103 mV, at ff_cold. Its worst device at
+both is the deck's own phase inverter that drives p2 (1.1302 V from drain to source at 1150 ns at
+ss_bcs, 1.3501 V at ff_cold), and at ss_bcs the inverter's overshoot on p2 leaves the refresh
+switch xsrp of the CMFB 1.1206 V from gate to bulk with no channel, 10.6 mV over the limit. At
+ss_bcs the deck's own bottom-plate switch xbpn reaches 208.2 mV of junction forward bias. The deck drives the CMFB phases from four unloaded inverters with no non-overlap, which the
 IP does not. A version of the deck with the project's clock generator in place of the inverters was
 run on commit b0174a9 and missed at ss_bcs, ff_cold and ff_low on the clock generator's p1e driver
 (xearlyn, up to 1.151 V at 1.08 V), because the deck loads p1e with 16 um of switches where the IP

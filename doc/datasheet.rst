@@ -40,9 +40,11 @@ Block diagram
      - Bottom-plate switches to vcmi, flip-around switches from the plates to the outputs and the
        output reset switch.
    * - ota
-     - Two-stage fully differential amplifier. Its first-stage outputs are shorted during p1, and
-       two lift sources on its fold nodes, switched by cmhigh during track, bring the outputs down
-       when they have reached the supply.
+     - Two-stage fully differential amplifier. Its first-stage outputs are shorted during p1.
+       Steering devices beside the input pair carry the tail current into the fold nodes while the
+       summing nodes sit above 0.37 vdd, so a hold that lifts them past the pair's range leaves the
+       common-mode loop in control, and two lift sources on the fold nodes, switched by cmhigh during
+       track, bring the outputs down when they have reached the supply.
    * - cmfb
      - Switched-capacitor sensing with a level shift to vcmi, a PMOS-input error amplifier of
        finite gain, a 1 Mohm bleed that holds the sensing node at a resistive copy of the output
@@ -79,7 +81,8 @@ The subcircuit is ``mestrack`` with its pins in the order below.
    * - clk
      - input
      - 0 V to vdd
-     - 40 MHz, 50 % duty, 100 ps edges (10 % to 90 %), driven through 100 ohm. High is track. It must run while vdd rises.
+     - 40 MHz, 50 % duty, 100 ps edges (10 % to 90 %), driven through 100 ohm. High is track. While
+       vdd rises it must run or be held low.
    * - ibias
      - input, current
      - set by the bias block's NMOS reference
@@ -217,8 +220,11 @@ when it falls. At the falling edge p1e opens the bottom-plate switches first, so
 taken at a constant summing-node voltage and the bottom-plate charge injection is common mode.
 p1 then opens the bootstrapped switches and, after a non-overlap gap, p2 connects the plates to the
 outputs. The generator is static, so a stopped clock holds its phase. With vdd up, the clock may stay
-stopped in either phase for any time before it starts again. A clock held in hold while vdd rises
-fails the stress row when it starts (see Open items), so clk must run during the supply ramp.
+stopped in either phase for any time before it starts again, and while vdd rises it may run or be
+held in hold. It must not be held in track during the supply ramp. A run of the clockstart_ramp
+deck with clk held high until 2 us forward biased a source junction of the sampler by 484 mV at tt
+and 641 mV at ss_cold, against the project's 300 mV, with no stress over the limit (signoff sim on
+commit 16c06c8 at those two corners, outside the sign-off). Its cause was not analysed.
 
 .. list-table:: Clock phases
    :header-rows: 1
@@ -1021,12 +1027,12 @@ figure, the model's cell says so.
 .. end generated comparison
 
 The model is held to the transistors at tt only, by the model_agreement row, where its SFDR lies
-1.16 dB from theirs in this run. Away from tt it is not fitted to them. Its SFDR then lies 0.5 dB
-above the transistors at ss_cold, 12.2 dB above at ss_hot and 4.2 dB below at ff_hot, so the
+1.36 dB from theirs in this run. Away from tt it is not fitted to them. Its SFDR then lies 0.4 dB
+above the transistors at ss_cold, 12.1 dB above at ss_hot and 4.2 dB below at ff_hot, so the
 transistor figures govern at those corners, and the model's SNDR there is an estimate. The planted
 model fault, Miller capacitors of 0.84 pF against 0.6 pF, is not caught by the model_agreement row
 in this run: the model bench stops at tt on its transfer block's residual of 1.429 uV rms, over its
-1 uV bar (see Open items). The block simulations at ss_cold reach 324.5 mV of junction forward bias
+1 uV bar (see Open items). The block simulations at ss_cold reach 324.8 mV of junction forward bias
 at the first hold after their start, a case of the benches' start that no row judges.
 
 Layout

@@ -214,9 +214,10 @@ the sign-off run of commit 44992b4 that the README's table comes from.
      - A CMFB comparator turns on 120 uA fold-node lift sources in track.
      - startup_zero, all corners
    * - D11
-     - Clock started after the ramp or a long stop: sense has leaked low, outputs sit at the supply.
+     - Clock started after the ramp or a long stop: sense has leaked low, outputs at the supply.
      - high
-     - Bleed from sense to the output common mode. Clock held in hold through power-up: open.
+     - Bleed from sense to the output common mode, and OTA tail steering for a clock held in hold
+       at power-up.
      - clock-start stress rows
    * - D12
      - Loop bench loaded through the next stage's gate, hiding 1 pF: pm_dm 49 deg at ss_cold.

@@ -317,6 +317,15 @@ Loop bench operating point at a rail
    mode. The transient runs twenty periods before the hold, because two left the common-mode loop
    57 mV from vocm.
 
+Loop bench operating point lost at a crossing
+   Cause: after the OTA's tail steering was added, the third op of the tie search at tt, 1.08 V
+   and -40 C failed in gmin and source stepping, and the transient op that ngspice then started did
+   not finish within signoff's time-out, so pm_dm_crossings and pm_cm_crossings had no value in the
+   sign-off run of commit 16c06c8. The two ops before it converged, and the same op converged with
+   the steer divider in rppd or with steering of the pair's full size, so the failure lies in the
+   solver's path and not in the circuit. Fix: a nodeset of 0.7 vdd on the OTA's tail in the loop
+   bench (pm_dm 70.96 deg, pm_cm 65.53 deg at that crossing, signoff sim in a copy of the tree).
+
 Operating point lost in one mismatch sample
    Cause: with rshunt at 1e12 ohm, in the sign-off run of commit c990443 the operating point of
    offset sample 14 at tt failed in every
@@ -679,13 +688,15 @@ Overstress when the clock starts after power-up or after a long stop
    plates 0.3 V below ground (clockstart_ramp, clockstart_hold and clockstart_track at the four
    corners on the circuit of commit 4e77f6d, build/dev/base_*: stress -53.6 to -145.6 mV, -72.7 to
    -108.5 mV and -159.4 to -298.0 mV; xcmfb.xovn, xcmfb.xsop, xhold.xflipnp, xcmfb.xsben, xcmfb.xwakepp
-   and xmain of the sampler among the devices over the limit). Fix for a stopped clock: a resistive copy of
-   the output common mode, cmd, scaled by the ratio of vcms to vocm, and a 1 Mohm bleed from sense
-   to cmd, so the operating point of a stopped clock is the settled loop. The clock held in hold
-   through power-up is not mended; attempts 2 to 9 below tried it and none is kept.
+   and xmain of the sampler among the devices over the limit). Fix for a stopped clock: a resistive
+   copy of the output common mode, cmd, scaled by the ratio of vcms to vocm, and a 1 Mohm bleed from
+   sense to cmd, so the operating point of a stopped clock is the settled loop. Fix for a clock held
+   in hold through power-up (attempt 10): steering devices on the OTA's tail, which keep the fold
+   nodes fed once the summing nodes leave the input pair's range, so the common-mode loop brings
+   the outputs to vocm before the clock starts.
 
    The attempts were made with signoff sim in copies of the tree (not kept) and in build/dev, and
-   two of them in sign-off runs.
+   three of them in sign-off runs.
 
    1. The bleed alone, of rppd: clockstart_hold and clockstart_track met at every corner, least
       margin 2.35 mV. Kept, with the lower divider of attempt 3 and the rhigh bleed of attempt 7.
@@ -732,6 +743,28 @@ Overstress when the clock starts after power-up or after a long stop
       jumped between +36 mV and -46 mV of summing-node error. Not kept.
    9. As 8 without the stall switches: the hold noise deck converged at tt and gave the noise of
       the run of e779293, but the track noise deck still failed at ss_cold. Not kept.
+   10. Steering in the OTA instead of logic (commit 16c06c8). Pmos devices beside the input pair,
+       their gates at steer, a 0.37 vdd divider, take the tail current into the fold nodes when the
+       summing nodes rise above steer. In hold through the ramp at ss_cold the summing nodes stayed
+       near 0.38 V instead of 0.96 V, and the outputs reached vocm before the clock started. With
+       the pair's full size (eight devices), clockstart_ramp gave +8.66 mV (tt), +10.26 (ss_hot),
+       +12.98 (ff_hot) and -31.4 mV at ss_cold, where the comparator's trip late in the ramp
+       kicked cmhigh above the supply through xovn (1.141 V drain to source). 45 fF on cmhigh
+       cured that, and then xlifttrackp saw 1.1145 V (-4.5 mV), because the fall of cmhigh had
+       left the node between the lift switches at -0.03 V until p1 rose; 23 fF on each such node
+       gave +2.65 mV. That version moved the model bench's transistor fft at tt to 101.84 dBc
+       against the model's 99.60 dBc, 2.24 dB apart, against the specification's 1.5 dB. The
+       variants, each run at tt in the model bench and at ss_cold in clockstart_ramp: steer at
+       0.40 vdd, 2.11 dB and -4.6 mV (cmhigh kicked again); a quarter of the pair on the fold
+       nodes, 1.70 dB and -3.9 mV; the full size with its drains on the first-stage outputs,
+       1.54 dB and +2.37 mV; a quarter on the first-stage outputs, -5.6 mV (its model run was
+       stopped when the disk filled); a quarter on the fold nodes with 85 fF on cmhigh, 1.36 dB and
+       +2.39 mV, the version kept. Across these variants the transistors' fft at tt moved between
+       101.08 and 101.86 dBc while the model stayed within 99.54 to 99.88 dBc, so the agreement row
+       carries about 0.4 dB of spread from details of the settling that the model's single time
+       constant does not follow. In the sign-off run of commit 35dbfbe clockstart_ramp is met at
+       every corner (+8.66 mV at tt, +2.39 at ss_cold, +10.30 at ss_hot, +12.98 at ff_hot, each set
+       by a clock generator), and model_agreement is 1.358 dB.
 
    With the bleed, the planted Miller fault (0.7 pF) leaves a residual of 1.046 uV rms in the model
    bench's transfer block at tt, over the bench's 1 uV bar, so the bench stops with that error and
@@ -741,6 +774,13 @@ Overstress when the clock starts after power-up or after a long stop
    running and the supply up misses the stress limit by 308.7 mV at tt and 270.7 mV at ss_cold on
    xcmfb.xssn, 50 ns after the bias goes, with the summing nodes forward biasing xhold.xbottomp by
    369 to 377 mV. It ran on the circuit of attempt 8.
+
+   Not covered either: the same clock held high (track) until 2 us instead of low met the stress
+   limit at tt (+8.55 mV) and ss_cold (+2.36 mV) on commit 16c06c8, but forward biased a source
+   junction of the sampler by 484.2 mV (tt, x89 at 705.6 ns) and 641.1 mV (ss_cold, x39 at
+   1023.5 ns), against the project's 300 mV. The datasheet asks for a clock that runs or is held
+   low while the supply rises. The run used a copy of the clockstart_ramp deck with the clock's
+   levels swapped, not kept, and its cause was not analysed.
 
 Attempts on the junction at power-up
 ------------------------------------
