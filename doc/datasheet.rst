@@ -242,9 +242,9 @@ commit 16c06c8 at those two corners, outside the sign-off). Its cause was not an
 The delays below are read from the fft bench of the same sign-off run at each corner, as the median
 over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vdd/2.
 
-.. begin generated phases, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated phases, written by tools/datasheet.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Phase edges after the clk edge that starts them (ps), fft bench, sign-off run of commit 44992b4 on 2026-12-27
+.. list-table:: Phase edges after the clk edge that starts them (ps), fft bench, sign-off run of commit 35dbfbe on 2026-12-27
    :header-rows: 1
 
    * - Edge
@@ -259,7 +259,7 @@ over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vd
      - 106
    * - p1 falls
      - 296
-     - 417
+     - 418
      - 411
      - 227
    * - p2 rises
@@ -273,14 +273,14 @@ over its clock periods, from the clk pin crossing vdd/2 to the phase crossing vd
      - 1769
      - 795
    * - p1e rises
-     - 227
+     - 228
      - 331
      - 340
      - 179
    * - p1 rises
-     - 1799
+     - 1800
      - 2883
-     - 2836
+     - 2837
      - 1286
 
 .. end generated phases
@@ -301,17 +301,19 @@ The netlist column states what was simulated. The extracted core is the sampler 
 extracted layout with the other blocks as schematics. A figure that a run did not print is shown as
 not measured, and one whose run is absent as not run.
 
-.. begin generated run, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated run, written by tools/datasheet.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
-The figures below come from the sign-off run of commit 44992b4 on 2026-12-27, with the sampler simulated from its extracted layout and the other blocks from their schematics. Its verdict was SIGNOFF OPEN.
+The figures below come from the sign-off run of commit 35dbfbe on 2026-12-27, with the sampler simulated from its extracted layout and the other blocks from their schematics. Its verdict was SIGNOFF FAIL.
 
 .. end generated run
 
-Every spec row that fails in it is an open item.
+That verdict came only from the run's pending list, which still named stress_clockstart_ramp
+after every corner had met it. The row has since left the list. Every spec row that fails in the
+run is an open item.
 
-.. begin generated characteristics, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated characteristics, written by tools/datasheet.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Electrical characteristics, sign-off run of commit 44992b4 on 2026-12-27
+.. list-table:: Electrical characteristics, sign-off run of commit 35dbfbe on 2026-12-27
    :header-rows: 1
    :widths: 8 26 10 8 10 5 12 9 12
 
@@ -335,7 +337,7 @@ Every spec row that fails in it is an open item.
      - met
    * - function
      - Held fundamental over input fundamental
-     - -0.0162 (ff_hot)
+     - -0.0163 (ff_hot)
      - -0.0066
      - -0.0015 (ss_cold)
      - dB
@@ -344,63 +346,63 @@ Every spec row that fails in it is an open item.
      - met
    * - sfdr
      - SFDR, 1.0 Vpp differential at 8.125 MHz, 40 MS/s
-     - 65.13 (ss_cold)
-     - 101.1
-     - 101.1 (tt)
+     - 65.11 (ss_cold)
+     - 101.2
+     - 101.2 (tt)
      - dBc
      - at least 60
      - extracted core
      - met
    * - settling
      - Differential output error 10 ns into hold after a full-scale step
-     - 0.0133 (tt)
-     - 0.0133
-     - 0.3965 (ss_cold)
+     - 0.0134 (tt)
+     - 0.0134
+     - 0.3984 (ss_cold)
      - mV
      - at most 0.5
      - extracted core
      - met
    * - droop
      - Differential hold droop over 200 ns
-     - 0.0036 (ff_hot)
+     - 0.0041 (ff_hot)
      - n/a
-     - 0.0036 (ff_hot)
+     - 0.0041 (ff_hot)
      - mV
      - at most 2
      - extracted core
      - met
    * - offset
      - Differential output offset, mean and 3 sigma, no trim (mean and 3sigma of 30 samples)
-     - -8.578
-     - -0.6792
-     - 7.22
+     - -8.167
+     - -0.5114
+     - 7.145
      - mV
      - at least -10, at most 10
      - extracted core
      - met
    * - pm_dm
      - OTA differential loop phase margin in hold
-     - 61.76 (ss_cold)
-     - 75.04
-     - 75.38 (ss_hot)
+     - 61.51 (ss_cold)
+     - 74.76
+     - 75.31 (ss_hot)
      - deg
      - at least 55
      - extracted core
      - met
    * - pm_cm
      - OTA common-mode loop phase margin in hold
-     - 59.12 (ff_hot)
-     - 62.75
-     - 69.04 (ss_cold)
+     - 58.85 (ff_hot)
+     - 62.43
+     - 68.73 (ss_cold)
      - deg
      - at least 55
      - extracted core
      - met
    * - power
      - Supply power at 40 MS/s
-     - 2.457 (tt)
-     - 2.457
-     - 2.457 (tt)
+     - 2.462 (tt)
+     - 2.462
+     - 2.462 (tt)
      - mW
      - at most 3
      - extracted core
@@ -416,18 +418,18 @@ Every spec row that fails in it is an open item.
      - met
    * - model_agreement
      - Model SFDR with noise off against transistors, 8.125 MHz
-     - 1.157 (tt)
-     - 1.157
-     - 1.157 (tt)
+     - 1.358 (tt)
+     - 1.358
+     - 1.358 (tt)
      - dB
      - at most 1.5
      - model
      - met
    * - model_sndr
      - Model SNDR at 19.0625 MHz, 128 points
-     - 62.04 (ff_hot)
-     - 65.9
-     - 66.22 (ss_hot)
+     - 61.99 (ff_hot)
+     - 65.87
+     - 66.13 (ss_hot)
      - dB
      - at least 58 (stretch)
      - model
@@ -443,27 +445,27 @@ Every spec row that fails in it is an open item.
      - met
    * - pm_dm_crossings
      - OTA differential loop phase margin in hold, at 1.08 and 1.32 V, -40 and 125 C (over 12 crossings)
-     - 61.76 (ss_cold devices, 1.08 V, -40 C)
+     - 61.51 (ss_cold devices, 1.08 V, -40 C)
      - n/a
-     - 76.37 (ss_cold devices, 1.32 V, 125 C)
+     - 76.21 (ss_cold devices, 1.32 V, 125 C)
      - deg
      - at least 55
      - extracted core
      - met
    * - pm_cm_crossings
      - OTA common-mode loop phase margin in hold, at 1.08 and 1.32 V, -40 and 125 C (over 12 crossings)
-     - 59.12 (ff_hot devices, 1.32 V, 125 C)
+     - 58.85 (ff_hot devices, 1.32 V, 125 C)
      - n/a
-     - 69.04 (ss_cold devices, 1.08 V, -40 C)
+     - 68.73 (ss_cold devices, 1.08 V, -40 C)
      - deg
      - at least 55
      - extracted core
      - met
    * - settling_mismatch
-     - Differential output error 10 ns into hold after a full-scale step, mismatch samples (mean and range of 12 of 30 samples)
-     - 0.0097
-     - 0.01576
-     - 0.0338
+     - Differential output error 10 ns into hold after a full-scale step, mismatch samples (mean and range of 11 of 30 samples)
+     - 0.0086
+     - 0.01759
+     - 0.0493
      - mV
      - at most 0.5
      - extracted core
@@ -495,21 +497,21 @@ The rows are measured as follows.
   next-stage transmission gate; a next stage with a faster sampling network sees more of the OTA's
   hold noise, so the model's SNDR holds for that next stage only (see Real-number model).
 
-.. begin generated figure_spectrum, written by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated figure_spectrum, written by tools/plots.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
 .. figure:: images/spectrum.png
    :width: 90%
 
-   Output spectrum, 64 coherent held samples of a 1.0 Vpp differential sine at 8.125 MHz. Generated by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, fft bench at tt and at ss_cold, the corner of least SFDR, extracted core.
+   Output spectrum, 64 coherent held samples of a 1.0 Vpp differential sine at 8.125 MHz. Generated by tools/plots.py from the sign-off run of commit 35dbfbe on 2026-12-27, fft bench at tt and at ss_cold, the corner of least SFDR, extracted core.
 
 .. end generated figure_spectrum
 
-.. begin generated figure_settling, written by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated figure_settling, written by tools/plots.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
 .. figure:: images/settling.png
    :width: 90%
 
-   Differential output error against its final value over the first 12 ns of each measured hold, with the 0.5 mV limit dotted and the 10 ns read marked. Generated by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, step bench at tt, ss_cold, ss_hot, ff_hot, extracted core.
+   Differential output error against its final value over the first 12 ns of each measured hold, with the 0.5 mV limit dotted and the 10 ns read marked. Generated by tools/plots.py from the sign-off run of commit 35dbfbe on 2026-12-27, step bench at tt, ss_cold, ss_hot, ff_hot, extracted core.
 
 .. end generated figure_settling
 
@@ -535,9 +537,9 @@ The clock-start benches hold the clock in hold through a 1 us supply ramp and st
 track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40 periods with a
 0.4 V differential input.
 
-.. begin generated stress, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated stress, written by tools/datasheet.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Oxide stress and junction bias, sign-off run of commit 44992b4 on 2026-12-27
+.. list-table:: Oxide stress and junction bias, sign-off run of commit 35dbfbe on 2026-12-27
    :header-rows: 1
    :widths: 8 20 9 7 9 5 9 19 7 9
 
@@ -553,59 +555,59 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
      - Status
    * - stress_fft
      - Least margin below supply plus 30 mV over every sg13_lv device, fft bench
-     - 2.353 (ss_cold)
-     - 8.624
-     - 12.96 (ff_hot)
+     - 2.382 (ss_cold)
+     - 8.616
+     - 12.98 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1076 V at 2137.676 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1076 V at 1037.676 ns, at ss_cold
      - extracted core
      - met
    * - stress_step
      - Least stress margin, step bench
-     - 2.733 (ss_cold)
-     - 8.628
-     - 11.86 (ff_hot)
+     - 2.621 (ss_cold)
+     - 8.65
+     - 11.87 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1073 V at 485.172 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1074 V at 485.172 ns, at ss_cold
      - extracted core
      - met
    * - stress_droop
      - Least stress margin, droop bench
-     - 2.338 (ss_cold)
-     - 8.637
-     - 12.94 (ff_hot)
+     - 2.46 (ss_cold)
+     - 8.631
+     - 12.97 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1077 V at 340.175 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1075 V at 340.179 ns, at ss_cold
      - extracted core
      - met
    * - stress_rampup
      - Least stress margin through supply ramp-up (supply ramp of 1 us from 0 V)
-     - 2.436 (ss_cold)
-     - 8.672
-     - 12.88 (ff_hot)
+     - 2.529 (ss_cold)
+     - 8.65
+     - 12.9 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1076 V at 1237.676 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1075 V at 1012.677 ns, at ss_cold
      - extracted core
      - met
    * - stress_offset
      - Least stress margin, mismatch samples (mean and range of 30 of 30 samples)
-     - 7.895
-     - 8.645
-     - 9.237
+     - 8.295
+     - 8.676
+     - 9.242
      - mV
      - at least 0
-     - xload.xclock.xtracktopn gb +1.2221 V at 63.055 ns, at tt_sample_23
+     - xload.xclock.xtracktopn gb +1.2217 V at 63.061 ns, at tt_sample_27
      - extracted core
      - met
    * - stress_model
      - Least stress margin in the block simulations behind the model
      - 2.461 (ss_cold)
-     - 8.559
-     - 11.86 (ff_hot)
+     - 8.558
+     - 11.87 (ff_hot)
      - mV
      - at least 0
      - xload.xclock.xearlyn ds +1.1075 V at 212.672 ns in the track block, at ss_cold
@@ -614,11 +616,11 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
    * - junction_fft
      - Largest forward bias of any source or drain junction, fft bench
      - 187 (ss_hot)
-     - 228.7
+     - 228.5
      - 296.4 (ss_cold)
      - mV
      - at most 300
-     - xdut.xsampler.x39 sb +0.2964 V at 13.190 ns, at ss_cold
+     - xdut.xsampler.x39 sb +0.2964 V at 13.189 ns, at ss_cold
      - extracted core
      - met
    * - junction_step
@@ -628,17 +630,17 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
      - 249.1 (tt)
      - mV
      - at most 300
-     - xdut.xsampler.x20 bs +0.2491 V at 13.238 ns, at tt
+     - xdut.xsampler.x20 bs +0.2491 V at 13.239 ns, at tt
      - extracted core
      - met
    * - junction_droop
      - Largest forward bias of any source or drain junction, droop bench
      - 193.6 (ss_hot)
-     - 248.6
-     - 248.6 (tt)
+     - 248.7
+     - 248.7 (tt)
      - mV
      - at most 300
-     - xdut.xsampler.x0 bd +0.2486 V at 13.240 ns, at tt
+     - xdut.xsampler.x0 bd +0.2487 V at 13.240 ns, at tt
      - extracted core
      - met
    * - junction_rampup
@@ -654,7 +656,7 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
    * - junction_rampup_zero
      - Largest forward bias of any source or drain junction through supply ramp-up, zero input (supply ramp of 1 us from 0 V)
      - 168 (ff_hot)
-     - 200.2
+     - 200.1
      - 282.7 (ss_cold)
      - mV
      - at most 300
@@ -663,53 +665,53 @@ track, with no tie on the CMFB (clockstart_hold, clockstart_track). Each runs 40
      - met
    * - stress_rampup_zero
      - Least stress margin through supply ramp-up with zero differential input (supply ramp of 1 us from 0 V)
-     - 2.34 (ss_cold)
-     - 8.674
-     - 12.87 (ff_hot)
+     - 2.526 (ss_cold)
+     - 8.602
+     - 12.89 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1077 V at 1287.676 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1075 V at 1237.676 ns, at ss_cold
      - extracted core
      - met
    * - stress_clockstart_ramp
      - Least stress margin, supply ramp-up with the clock held in hold and started after it (supply ramp of 1 us from 0 V)
-     - -146.6 (ff_hot)
-     - -98.72
-     - -54.23 (ss_cold)
-     - mV
-     - at least 0
-     - xdut.xcmfb.xovn ds +1.4966 V at 2001.586 ns, at ff_hot
-     - extracted core
-     - missed, open item
-   * - stress_clockstart_hold
-     - Least stress margin, clock started from a long stop in hold
-     - 2.631 (ss_cold)
-     - 8.656
+     - 2.393 (ss_cold)
+     - 8.658
      - 12.98 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1074 V at 137.679 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1076 V at 2337.676 ns, at ss_cold
+     - extracted core
+     - met
+   * - stress_clockstart_hold
+     - Least stress margin, clock started from a long stop in hold
+     - 2.36 (ss_cold)
+     - 8.661
+     - 13.01 (ff_hot)
+     - mV
+     - at least 0
+     - xload.xclock.xearlyn ds +1.1076 V at 62.674 ns, at ss_cold
      - extracted core
      - met
    * - stress_clockstart_track
      - Least stress margin, clock started from a long stop in track
-     - 2.561 (ss_cold)
-     - 8.638
-     - 12.94 (ff_hot)
+     - 2.721 (ss_cold)
+     - 8.656
+     - 12.92 (ff_hot)
      - mV
      - at least 0
-     - xload.xclock.xearlyn ds +1.1074 V at 650.176 ns, at ss_cold
+     - xload.xclock.xearlyn ds +1.1073 V at 325.174 ns, at ss_cold
      - extracted core
      - met
 
 .. end generated stress
 
-.. begin generated figure_stress, written by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated figure_stress, written by tools/plots.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
 .. figure:: images/stress.png
    :width: 90%
 
-   Terminal voltages of the device with the least stress margin of the run, and the pair that the stress monitor names against the corner's supply plus 30 mV (dashed). Generated by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, clockstart_ramp bench at ff_hot, xdut.xcmfb.xovn ds at 2001.586 ns, -147 mV below the limit of 1.350 V, extracted core.
+   Terminal voltages of the device with the least stress margin of the run, and the pair that the stress monitor names against the corner's supply plus 30 mV (dashed). Generated by tools/plots.py from the sign-off run of commit 35dbfbe on 2026-12-27, clockstart_hold bench at ss_cold, xload.xclock.xearlyn ds at 62.674 ns, 2.36 mV below the limit of 1.110 V, extracted core.
 
 .. end generated figure_stress
 
@@ -789,9 +791,9 @@ runs on those parameters, for example for the 128-point record with noise:
 
     python3 -m mestrack.model RUN/parameters.json RUN/again --frequency 19.0625e6 --points 128 --cycles 61 --noise
 
-.. begin generated model_parameters, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated model_parameters, written by tools/datasheet.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Model parameters, sign-off run of commit 44992b4 on 2026-12-27
+.. list-table:: Model parameters, sign-off run of commit 35dbfbe on 2026-12-27
    :header-rows: 1
 
    * - Parameter
@@ -803,39 +805,39 @@ runs on those parameters, for example for the 128-point record with noise:
    * - transfer0
      - transfer
      - -0.0001645
-     - -0.0001028
-     - -0.0001249
-     - -0.0001598
+     - -0.0001025
+     - -0.0001245
+     - -0.0001603
    * - transfer1
      - transfer
      - 0.9988
      - 1.001
      - 0.9984
-     - 0.9976
+     - 0.9975
    * - transfer2
      - transfer
-     - 1.802e-06
-     - -0.0005739
-     - -2.146e-05
-     - -0.0002226
+     - -3.163e-06
+     - -0.0005783
+     - -2.093e-05
+     - -0.0002219
    * - transfer3
      - transfer
-     - -6.812e-05
-     - -0.02169
-     - -0.0009332
-     - 0.001209
+     - -5.491e-05
+     - -0.02177
+     - -0.0009998
+     - 0.001196
    * - transfer4
      - transfer
-     - 4.765e-06
-     - 0.001787
-     - 0.0001297
-     - 0.001165
+     - 2.418e-05
+     - 0.001798
+     - 0.0001245
+     - 0.001161
    * - transfer5
      - transfer
-     - -5.734e-05
-     - 0.04624
-     - 0.0009272
-     - -0.006528
+     - -0.0001016
+     - 0.04643
+     - 0.00103
+     - -0.006499
    * - track\_tau\_s
      - track
      - 1.049e-10
@@ -844,70 +846,70 @@ runs on those parameters, for example for the 128-point record with noise:
      - 9.532e-11
    * - track\_tau\_linear\_per\_v
      - track
-     - 0.0458
-     - 0.09723
+     - 0.04579
+     - 0.09718
      - 0.07907
      - 0.04434
    * - track\_tau\_square\_per\_v2
      - track
      - 0.032
      - 0.109
-     - 0.08668
+     - 0.08671
      - -0.0253
    * - sample\_delay\_s
      - track
      - 1.447e-10
      - 2.13e-10
      - 2.09e-10
-     - 1.065e-10
+     - 1.066e-10
    * - hold\_delay\_s
      - settling
-     - 8.621e-10
-     - 2.278e-09
-     - 1.236e-09
-     - 8.468e-10
+     - 8.471e-10
+     - 2.267e-09
+     - 1.22e-09
+     - 8.344e-10
    * - slew\_v\_per\_s
      - settling
-     - 2.275e+08
-     - 1.821e+08
-     - 1.75e+08
-     - 2.338e+08
+     - 2.241e+08
+     - 1.8e+08
+     - 1.722e+08
+     - 2.31e+08
    * - settle\_tau\_s
      - settling
-     - 8.137e-10
-     - 8.666e-10
-     - 7.967e-10
-     - 8.438e-10
+     - 8.134e-10
+     - 8.641e-10
+     - 8.019e-10
+     - 8.498e-10
    * - droop\_v\_per\_s
      - settling
-     - 0.2641
-     - 0.619
-     - -0.2109
-     - -5.64
+     - 0.1284
+     - 0.5199
+     - -0.7043
+     - -6.019
    * - droop\_per\_s
      - settling
-     - 1.671
-     - 1.338
-     - 2.463
-     - -9.969
+     - 1.683
+     - 1.311
+     - 2.636
+     - -9.595
    * - noise\_track\_v
      - noise_track
      - 8.503e-05
      - 7.245e-05
-     - 9.497e-05
+     - 9.498e-05
      - 0.0001022
    * - noise\_hold\_v
      - noise_hold
-     - 0.0001969
-     - 6.217e-05
-     - 0.0001802
-     - 0.0003168
+     - 0.0001979
+     - 6.225e-05
+     - 0.0001825
+     - 0.0003187
    * - output noise in hold, unweighted (V rms, not a parameter)
      - noise_hold
-     - 0.0003415
+     - 0.0003423
      - 0.0004437
-     - 0.0003804
-     - 0.0003663
+     - 0.0003822
+     - 0.0003679
 
 .. end generated model_parameters
 
@@ -915,9 +917,9 @@ The table below sets the model's figures against the transistor benches of the s
 every corner. The model's figures are taken with noise off. Where the model bench prints no such
 figure, the model's cell says so.
 
-.. begin generated comparison, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated comparison, written by tools/datasheet.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Model against transistors, sign-off run of commit 44992b4 on 2026-12-27
+.. list-table:: Model against transistors, sign-off run of commit 35dbfbe on 2026-12-27
    :header-rows: 1
    :widths: 8 30 12 16 14 6
 
@@ -929,15 +931,15 @@ figure, the model's cell says so.
      - Unit
    * - tt
      - SFDR at 8.125 MHz, noise off
-     - 99.99
-     - 101.1
-     - -1.157
+     - 99.87
+     - 101.2
+     - -1.358
      - dBc
    * - tt
      - SNDR at 8.125 MHz, noise off
-     - 99.94
-     - 100.7
-     - -0.812
+     - 99.8
+     - 100.9
+     - -1.055
      - dB
    * - tt
      - Gain
@@ -947,21 +949,21 @@ figure, the model's cell says so.
      - dB
    * - tt
      - Settling error 10 ns into hold
-     - 0.01343
-     - 0.0133
-     - 0.00013
+     - 0.01347
+     - 0.0134
+     - 7e-05
      - mV
    * - ss_cold
      - SFDR at 8.125 MHz, noise off
-     - 65.59
-     - 65.13
-     - 0.464
+     - 65.55
+     - 65.11
+     - 0.438
      - dBc
    * - ss_cold
      - SNDR at 8.125 MHz, noise off
-     - 65.13
-     - 61.31
-     - 3.816
+     - 65.09
+     - 61.27
+     - 3.82
      - dB
    * - ss_cold
      - Gain
@@ -971,57 +973,57 @@ figure, the model's cell says so.
      - dB
    * - ss_cold
      - Settling error 10 ns into hold
-     - 0.1858
-     - 0.3965
-     - -0.2107
+     - 0.1845
+     - 0.3984
+     - -0.2138
      - mV
    * - ss_hot
      - SFDR at 8.125 MHz, noise off
-     - 85.24
-     - 73
-     - 12.24
+     - 84.73
+     - 72.62
+     - 12.11
      - dBc
    * - ss_hot
      - SNDR at 8.125 MHz, noise off
-     - 85.22
-     - 72.11
-     - 13.11
+     - 84.71
+     - 71.77
+     - 12.94
      - dB
    * - ss_hot
      - Gain
-     - -0.0154
+     - -0.0156
      - -0.0094
-     - -0.006
+     - -0.0062
      - dB
    * - ss_hot
      - Settling error 10 ns into hold
-     - 0.03075
-     - 0.1077
-     - -0.07695
+     - 0.0332
+     - 0.1138
+     - -0.0806
      - mV
    * - ff_hot
      - SFDR at 8.125 MHz, noise off
-     - 84.86
-     - 89.08
-     - -4.22
+     - 84.76
+     - 88.92
+     - -4.162
      - dBc
    * - ff_hot
      - SNDR at 8.125 MHz, noise off
-     - 83.39
-     - 89
-     - -5.61
+     - 83.32
+     - 88.84
+     - -5.519
      - dB
    * - ff_hot
      - Gain
-     - -0.0218
-     - -0.0162
-     - -0.0056
+     - -0.022
+     - -0.0163
+     - -0.0057
      - dB
    * - ff_hot
      - Settling error 10 ns into hold
-     - 0.01771
-     - 0.0177
-     - 1e-05
+     - 0.01897
+     - 0.019
+     - -3e-05
      - mV
 
 .. end generated comparison
@@ -1031,7 +1033,7 @@ The model is held to the transistors at tt only, by the model_agreement row, whe
 above the transistors at ss_cold, 12.1 dB above at ss_hot and 4.2 dB below at ff_hot, so the
 transistor figures govern at those corners, and the model's SNDR there is an estimate. The planted
 model fault, Miller capacitors of 0.84 pF against 0.6 pF, is not caught by the model_agreement row
-in this run: the model bench stops at tt on its transfer block's residual of 1.429 uV rms, over its
+in this run: the model bench stops at tt on its transfer block's residual of 1.431 uV rms, over its
 1 uV bar (see Open items). The block simulations at ss_cold reach 324.8 mV of junction forward bias
 at the first hold after their start, a case of the benches' start that no row judges.
 
@@ -1051,9 +1053,9 @@ check of the LU.b latch-up rule and the wide-metal spacing rules. The kit's LVS 
 schematic that holds isolbox devices, so the match of the extracted netlist against the schematic
 is taken from netgen, which runs before every simulation (see the open items).
 
-.. begin generated layout, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated layout, written by tools/datasheet.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
-.. list-table:: Drawn core, sign-off run of commit 44992b4 on 2026-12-27
+.. list-table:: Drawn core, sign-off run of commit 35dbfbe on 2026-12-27
    :header-rows: 1
    :widths: 40 60
 
@@ -1066,12 +1068,12 @@ is taken from netgen, which runs before every simulation (see the open items).
 
 .. end generated layout
 
-.. begin generated figure_layout, written by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated figure_layout, written by tools/plots.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
 .. figure:: images/layout.png
    :width: 90%
 
-   The sampler, drawn core of mestrack, with the Cs array in the middle and a bootstrapped switch with its Cb on each side. Generated by tools/plots.py from the sign-off run of commit 44992b4 on 2026-12-27, drawn layers of the flattened GDS that the run extracted.
+   The sampler, drawn core of mestrack, with the Cs array in the middle and a bootstrapped switch with its Cb on each side. Generated by tools/plots.py from the sign-off run of commit 35dbfbe on 2026-12-27, drawn layers of the flattened GDS that the run extracted.
 
 .. end generated figure_layout
 
@@ -1081,7 +1083,7 @@ Open items
 Every item below is open in the sign-off configuration. A row that is missed or not measured in
 the tables above is among them.
 
-.. begin generated open_items, written by tools/datasheet.py from the sign-off run of commit 44992b4 on 2026-12-27, edit the generator and not this block
+.. begin generated open_items, written by tools/datasheet.py from the sign-off run of commit 35dbfbe on 2026-12-27, edit the generator and not this block
 
 .. list-table:: Open items
    :header-rows: 1
@@ -1090,17 +1092,15 @@ the tables above is among them.
    * - Item
      - State
    * - mestrack:spec:junction_rampup
-     - 345.5 mV at tt against the project's 300 mV (294.5 mV at ss_cold, 275.0 at ss_hot, 218.8 at ff_hot, sign-off run of commit 44992b4). The p-well of xmain is forward biased against its input at the first hold of the supply ramp, at 0.41 V of supply, while the bench drives the input 47 mV below ground. Six recorded attempts in the design failures (Attempts on the junction at power-up) close ss_cold but not tt.
+     - 345.5 mV at tt against the project's 300 mV (294.5 mV at ss_cold, 275.0 at ss_hot, 218.8 at ff_hot, sign-off run of commit 35dbfbe). The p-well of xmain is forward biased against its input at the first hold of the supply ramp, at 0.41 V of supply, while the bench drives the input 47 mV below ground. Six recorded attempts in the design failures (Attempts on the junction at power-up) close ss_cold but not tt.
    * - mestrack:spec:settling_mismatch
-     - The step bench gives a figure in 12 of 30 mismatch samples at tt (0.0097 to 0.0338 mV, sign-off run of commit 44992b4); in the other 18 the held common mode at the 10 ns read lies 2.0 to 6.7 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
-   * - mestrack:spec:stress_clockstart_ramp
-     - -146.6 mV at ff_hot (-98.7 at tt, -54.2 at ss_cold, -58.0 at ss_hot, sign-off run of commit 44992b4): with the clock held in hold through the ramp the outputs stay latched at the supply, and at the first track after the start the weakly held cmhigh is kicked above the supply (xcmfb.xovn, 1.497 V drain to source at ff_hot). Nine recorded attempts (design failures, Overstress when the clock starts after power-up or after a long stop): the versions that let the lift act in a long hold meet this row but leave the operating points of the model's noise decks unsolved.
+     - The step bench gives a figure in 11 of 30 mismatch samples at tt (0.0086 to 0.0493 mV, sign-off run of commit 35dbfbe); in each of the other 19 the held common mode at a 10 ns read lies up to 2.7 to 5.6 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
    * - mestrack:faults:circuit_miller_0p84
-     - The planted fault tests/faults/circuit_miller_0p84.patch (Miller capacitors at 0.84 pF against 0.6 pF) is not caught by its row: the faulted circuit's transfer block leaves a residual of 1.429 uV rms, over the model bench's 1 uV bar, so the bench stops with that error at tt instead of printing model_agreement, and signoff sees no row go from pass to fail (sign-off run of commit 44992b4). The same happened to the 0.7 pF fault against 0.5 pF since the CMFB's bleed was added. The fault stays in as a listed miss.
+     - The planted fault tests/faults/circuit_miller_0p84.patch (Miller capacitors at 0.84 pF against 0.6 pF) is not caught by its row: the faulted circuit's transfer block leaves a residual of 1.431 uV rms, over the model bench's 1 uV bar, so the bench stops with that error at tt instead of printing model_agreement, and signoff sees no row go from pass to fail (sign-off run of commit 35dbfbe). The same happened to the 0.7 pF fault against 0.5 pF since the CMFB's bleed was added. The fault stays in as a listed miss.
    * - sampler:lvs
      - Tool: signoff's lvs check stops on every schematic that holds the kit's isolbox ("uses isolbox, which is neither a defined subcircuit nor a device of the kit"), although the kit defines isolbox as a subcircuit of its ngspice diodes.lib and signoff asks for the project's own extracted netlist of such a cell. The stand-in is signoff's own netgen match of that netlist (layout/extract.py on the drawn GDS) against the schematic, run in every spec bench, which reports that the circuits match uniquely.
    * - crossings
-     - The CMFB block deck misses stress at ss with bcs passives (-20.47 mV) and at ff, 1.32 V, -40 C (-0.041 mV), both on its own unloaded phase inverter that drives p2, whose overshoot at ss_bcs also takes the CMFB refresh switch 10.9 mV over its limit; the vcmi divider draws 25.14 uA at ff, 1.32 V, -40 C against the plan's 25 uA. A run of the whole IP at the crossings is not made yet. Every other block passes at every crossing (the crossings run of the design documents).
+     - The CMFB block deck misses stress at ss with bcs passives (-20.25 mV) and at ff, 1.32 V, -40 C (-0.103 mV), both on its own unloaded phase inverter that drives p2, whose overshoot at ss_bcs also takes the CMFB refresh switch 10.6 mV over its limit; the vcmi divider draws 25.14 uA at ff, 1.32 V, -40 C against the plan's 25 uA. A run of the whole IP at the crossings is not made yet. Every other block passes at every crossing (the crossings run of the design documents).
    * - fault_p1_load_on_p1b
      - The planted clock fault tests/faults/circuit_p1_load_on_p1b.patch (p1's load capacitor on p1b) is no longer caught: with the two-stage OTA and the CMFB, p1 also drives their switch gates, and with the fault the step bench's least stress margin at ss_cold stays +2.2 mV (sign-off run of commit 1ae903c). It is kept as a listed miss and has no [[fault]] entry; the circuit fault of the configuration is now the flip-around gate slip.
 

@@ -11,7 +11,7 @@ Their figures come from the whole-IP benches run with tools/benchrun at the corn
 commits before and after the fix (D1 to D3 around b21bf65, D4 around 4e75c64, D6 around 2be2404,
 D5 in the attempts on OTA gain of the design failures, D7 to D12 in the design failures under the
 two-stage design and power-up, with the run folders named there), and every row they point to is judged in
-the sign-off run of commit 44992b4 that the README's table comes from.
+the sign-off run of commit 35dbfbe that the README's table comes from.
 
 .. list-table::
    :header-rows: 1
