@@ -89,8 +89,8 @@ Results
 
 Each block was run on the last commit that changed it or its deck. The clock generator and the hold
 switches ran on commit 617c2c5, and the sampler and the bias on commit b0174a9, each from a copy of
-that commit. The OTA and the CMFB ran on commit 35dbfbe, from a copy of that commit (build/crossings
-of that copy). The sampler deck simulates the
+that commit. The OTA and the CMFB ran on commit 35dbfbe, from a copy of that commit whose run
+folders are not kept. The sampler deck simulates the
 schematic of the switch, which carries no wiring estimate on its gate and top plate since the core
 was drawn.
 

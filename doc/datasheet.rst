@@ -1094,7 +1094,7 @@ the tables above is among them.
    * - mestrack:spec:junction_rampup
      - 345.5 mV at tt against the project's 300 mV (294.5 mV at ss_cold, 275.0 at ss_hot, 218.8 at ff_hot, sign-off run of commit 35dbfbe). The p-well of xmain is forward biased against its input at the first hold of the supply ramp, at 0.41 V of supply, while the bench drives the input 47 mV below ground. Six recorded attempts in the design failures (Attempts on the junction at power-up) close ss_cold but not tt.
    * - mestrack:spec:settling_mismatch
-     - The step bench gives a figure in 11 of 30 mismatch samples at tt (0.0086 to 0.0493 mV, sign-off run of commit 35dbfbe); in each of the other 19 the held common mode at a 10 ns read lies up to 2.7 to 5.6 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
+     - The step bench gives a figure in 11 of 30 mismatch samples at tt (0.0086 to 0.0493 mV, sign-off run of commit 35dbfbe); in the other 19 the held common mode lies, at its worst 10 ns read in each, 2.7 to 5.6 mV from vocm, outside the 2 mV window, from the offset of the CMFB error amplifier and its switches. No attempt on the mismatch is made yet (design failures, Held common mode under mismatch).
    * - mestrack:faults:circuit_miller_0p84
      - The planted fault tests/faults/circuit_miller_0p84.patch (Miller capacitors at 0.84 pF against 0.6 pF) is not caught by its row: the faulted circuit's transfer block leaves a residual of 1.431 uV rms, over the model bench's 1 uV bar, so the bench stops with that error at tt instead of printing model_agreement, and signoff sees no row go from pass to fail (sign-off run of commit 35dbfbe). The same happened to the 0.7 pF fault against 0.5 pF since the CMFB's bleed was added. The fault stays in as a listed miss.
    * - sampler:lvs
