@@ -322,7 +322,7 @@ Loop bench operating point lost at a crossing
    and -40 C failed in gmin and source stepping, and the transient op that ngspice then started did
    not finish within signoff's time-out, so pm_dm_crossings and pm_cm_crossings had no value in the
    sign-off run of commit 16c06c8. The two ops before it converged, and the same op converged with
-   the steer divider in rppd or with steering of the pair's full size, so the failure lies in the
+   the steer divider in rppd or with steering of twice the size, so the failure lies in the
    solver's path and not in the circuit. Fix: a nodeset of 0.7 vdd on the OTA's tail in the loop
    bench (pm_dm 70.96 deg, pm_cm 65.53 deg at that crossing, signoff sim in a copy of the tree).
 
@@ -746,8 +746,8 @@ Overstress when the clock starts after power-up or after a long stop
    10. Steering in the OTA instead of logic (commit 16c06c8). Pmos devices beside the input pair,
        their gates at steer, a 0.37 vdd divider, take the tail current into the fold nodes when the
        summing nodes rise above steer. In hold through the ramp at ss_cold the summing nodes stayed
-       near 0.38 V instead of 0.96 V, and the outputs reached vocm before the clock started. With
-       the pair's full size (eight devices), clockstart_ramp gave +8.66 mV (tt), +10.26 (ss_hot),
+       at 0.38 to 0.41 V instead of 0.96 V, and the outputs reached vocm before the clock started.
+       At half the pair's size (four devices a side), clockstart_ramp gave +8.66 mV (tt), +10.26 (ss_hot),
        +12.98 (ff_hot) and -31.4 mV at ss_cold, where the comparator's trip late in the ramp
        kicked cmhigh above the supply through xovn (1.141 V drain to source). 45 fF on cmhigh
        cured that, and then xlifttrackp saw 1.1145 V (-4.5 mV), because the fall of cmhigh had
@@ -756,7 +756,7 @@ Overstress when the clock starts after power-up or after a long stop
        against the model's 99.60 dBc, 2.24 dB apart, against the specification's 1.5 dB. The
        variants, each run at tt in the model bench and at ss_cold in clockstart_ramp: steer at
        0.40 vdd, 2.11 dB and -4.6 mV (cmhigh kicked again); a quarter of the pair on the fold
-       nodes, 1.70 dB and -3.9 mV; the full size with its drains on the first-stage outputs,
+       nodes, 1.70 dB and -3.9 mV; half the size with its drains on the first-stage outputs,
        1.54 dB and +2.37 mV; a quarter on the first-stage outputs, -5.6 mV (its model run was
        stopped when the disk filled); a quarter on the fold nodes with 85 fF on cmhigh, 1.36 dB and
        +2.39 mV, the version kept. Across these variants the transistors' fft at tt moved between
